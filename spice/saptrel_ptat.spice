@@ -12,26 +12,26 @@
 * the loop current is n*UT*ln(8)/R without body effect.
 
 * diode side
-XM1  vn   vn  vss vss sky130_fd_pr__nfet_01v8 w=24 l=3   nf=1 m=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1  vn   vn  vss vss sky130_fd_pr__nfet_01v8 w=48 l=3   nf=1 m=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XK1  vc   vc  vn  vn  sky130_fd_pr__nfet_01v8 w=24 l=1   nf=1 m=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * degenerated side
-XM2  a2   vn  sr  sr  sky130_fd_pr__nfet_01v8 w=24 l=3   nf=1 m=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2  a2   vn  sr  sr  sky130_fd_pr__nfet_01v8 w=48 l=3   nf=1 m=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XK2  vp   vc  a2  a2  sky130_fd_pr__nfet_01v8 w=24 l=1   nf=1 m=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* XM1/XM2 at 8 squares per unit keep the inversion coefficient near 0.02
-* and 0.003. XK1 and XK2 hold XM2 drain at v(vn) so the loop does not
+* XM1/XM2 at 16 squares per unit keep the inversion coefficient near 0.03
+* and 0.004. XK1 and XK2 hold XM2 drain at v(vn) so the loop does not
 * follow the supply through the weak-inversion output conductance of XM2.
 
-* R = 8 x 214 um high-po, about 812 kOhm
-XR1  sr   r1  vss sky130_fd_pr__res_high_po w=0.69 l=214
-XR2  r1   r2  vss sky130_fd_pr__res_high_po w=0.69 l=214
-XR3  r2   r3  vss sky130_fd_pr__res_high_po w=0.69 l=214
-XR4  r3   r4  vss sky130_fd_pr__res_high_po w=0.69 l=214
-XR5  r4   r5  vss sky130_fd_pr__res_high_po w=0.69 l=214
-XR6  r5   r6  vss sky130_fd_pr__res_high_po w=0.69 l=214
-XR7  r6   r7  vss sky130_fd_pr__res_high_po w=0.69 l=214
-XR8  r7   vss vss sky130_fd_pr__res_high_po w=0.69 l=214
+* R = 8 x 211 um high-po, about 800 kOhm
+XR1  sr   r1  vss sky130_fd_pr__res_high_po w=0.69 l=211
+XR2  r1   r2  vss sky130_fd_pr__res_high_po w=0.69 l=211
+XR3  r2   r3  vss sky130_fd_pr__res_high_po w=0.69 l=211
+XR4  r3   r4  vss sky130_fd_pr__res_high_po w=0.69 l=211
+XR5  r4   r5  vss sky130_fd_pr__res_high_po w=0.69 l=211
+XR6  r5   r6  vss sky130_fd_pr__res_high_po w=0.69 l=211
+XR7  r6   r7  vss sky130_fd_pr__res_high_po w=0.69 l=211
+XR8  r7   vss vss sky130_fd_pr__res_high_po w=0.69 l=211
 
 * --------------------------------------------------------------------------
 * pfet mirror, 10 nA self-cascoded units
@@ -46,9 +46,9 @@ XP1C vc   vp  p1  vdd sky130_fd_pr__pfet_01v8 w=20 l=1   nf=1 m=10 ad=5.8  as=5.
 XP2  p2   vp  vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=8   nf=1 m=10 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XP2C vp   vp  p2  vdd sky130_fd_pr__pfet_01v8 w=20 l=1   nf=1 m=10 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* iref, 21 units
-XP3  p3   vp  vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=8   nf=1 m=21 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XP3C iref vp  p3  vdd sky130_fd_pr__pfet_01v8 w=20 l=1   nf=1 m=21 ad=5.8  as=5.8  pd=40.58 ps=40.58
+* iref, 28 units puts typical near code 14
+XP3  p3   vp  vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=8   nf=1 m=28 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XP3C iref vp  p3  vdd sky130_fd_pr__pfet_01v8 w=20 l=1   nf=1 m=28 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * ibias_gm, 10 units
 XP4  p4   vp  vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=8   nf=1 m=10 ad=1.16 as=1.16 pd=8.58  ps=8.58

@@ -59,11 +59,13 @@ XMload2 stage1 diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1
 XMdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1
 + ad={0.29*20} as={0.29*20} pd={2*(20+0.29)} ps={2*(20+0.29)}
 
-* Miller capacitor with series zero resistor. Rz (1.3 MOhm) sits well above
-* 1/gm of the driver, so its left-half-plane zero near 230 kHz restores the
-* phase that the 4 pF at inn takes out of the feedback factor.
+* Rz (1.3 MOhm) is far above 1/gm of the driver (50 kOhm). Its left-half-plane
+* zero near 240 kHz gives back the phase that the 4 pF at inn takes out of the
+* feedback factor between 20 and 100 kHz.
 XRz1    stage1 zero1 vss sky130_fd_pr__res_high_po w=0.69 l=1400
 XRz2    zero1  zero2 vss sky130_fd_pr__res_high_po w=0.69 l=1400
+
+* Miller capacitor, 0.5 pF, loop crossover about 165 kHz at tt
 XCc     zero2  out   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ------------------------------------------------------------------------------
@@ -80,7 +82,7 @@ XRf6 rf5  rf6  vss sky130_fd_pr__res_high_po w=0.69 l=529.5
 XRf7 rf6  rf7  vss sky130_fd_pr__res_high_po w=0.69 l=529.5
 XRf8 rf7  fb   vss sky130_fd_pr__res_high_po w=0.69 l=529.5
 
-* Cf, 0.9 pF, puts the feedback pole near 88 kHz
+* Cf, 0.9 pF, closed-loop -3 dB near 107 kHz
 XCf  inn  fb  sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
 
 .ends saptrel_tia

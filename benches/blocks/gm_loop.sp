@@ -12,7 +12,8 @@ set num_threads=1
 * --------------------------------------------------------------------------
 * Open copy of the block
 * --------------------------------------------------------------------------
-shell sed -e /^.subckt/s/saptrel_gm/saptrel_gm_open/ -e /^.subckt/s/iin.idc/iin\x20idc\x20xa\x20gate_probe/ -e /^.ends/s/saptrel_gm/saptrel_gm_open/ -e /^XMLA/s/xa/gate_probe/ $inputdir/../../spice/saptrel_gm.spice > gm_loop_open.spice
+shell cp $inputdir/../../spice/saptrel_gm.spice gm_loop_open.spice
+shell sed -i -e "/^.subckt/s/iin idc/iin idc xa probe/" -e "s/saptrel_gm$/saptrel_gm_open/" -e "/^.subckt/s/saptrel_gm /saptrel_gm_open /" -e "/^XM1A /s/ xa / probe /" gm_loop_open.spice
 
 * --------------------------------------------------------------------------
 * Testbench
@@ -31,9 +32,9 @@ circbyline Rin   vsig  vin   1k
 circbyline Ibias 0     ibias 100n
 circbyline Vcore iin   0     0.5
 circbyline Vsum  idc   0     0.9
-circbyline X1    vdd 0 vin vcm ibias iin idc xa gate_probe saptrel_gm_open
-circbyline Vprobe gate_probe xa dc 0 ac 1
-circbyline Iprobe 0 xa dc 0 ac 0
+circbyline X1    vdd 0 vin vcm ibias iin idc xa probe saptrel_gm_open
+circbyline Vprobe xa probe dc 0 ac 1
+circbyline Iprobe 0 probe dc 0 ac 0
 circbyline .end
 
 * --------------------------------------------------------------------------
@@ -46,8 +47,8 @@ foreach level 0.9 0.7 1.1
   alter Vprobe ac = 1
   alter Iprobe ac = 0
   ac dec 50 1 100meg
-  let vforward = v(gate_probe)
-  let vreturn  = v(xa)
+  let vforward = v(xa)
+  let vreturn  = v(probe)
   set voltage_run = $curplot
 
   * current injection

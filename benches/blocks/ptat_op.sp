@@ -1,3 +1,4 @@
+saptrel_ptat operating point
 * ==========================================================================
 * ptat_op.sp
 * PTAT reference currents into diode loads
@@ -46,7 +47,7 @@ print i(Viref) i(Vgm) i(Vtia)
 
 * temperature sweep at the set supply
 dc temp 0 70 10
-let kelvin = v-sweep + 273.15
+let kelvin = "temp-sweep" + 273.15
 let iref_per_kelvin = i(Viref) / kelvin
 print i(Viref) i(Vgm) i(Vtia) iref_per_kelvin
 .endc

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# benches.py  Whole-macro benches run by the sign-off
+# ------------------------------------------------------------------------------
+"""Each bench trims at 27 C and 1.8 V of its process, holds the code, then measures at its corner."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import circuit, tones, trim
+from .ngspice import Session, SimulationError, need, values
+
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.8
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; the sign-off runs this bench") from None
+
+
+def ac_gains(session, frequencies, record=None, code=None, volts=None):
+    """Gains of vout over vin (dB) at each frequency, from a fresh .ac plot."""
+    if code is not None:
+        circuit.set_code(session, code, volts)
+        session.command("op")
+        for name in circuit.BITS:
+            session.command(f"let {name}_level = v({name})")
+        output, _ = session.command("print " + " ".join(f"{name}_level" for name in circuit.BITS))
+        found = circuit.decode(need(values(output), *(f"{name}_level" for name in circuit.BITS)), volts)
+    _, plot = session.command(f"ac dec 40 {min(frequencies) / 2:g} {max(frequencies) * 2:g}")
+    gains = []
+    for index, frequency in enumerate(frequencies):
+        if index == 0:
+            session.command("let gain_db = vdb(vout) - vdb(vin)")
+        output, _ = session.command(f"meas ac gain{index} find gain_db at={frequency:g}")
+        gains.append(need(values(output), f"gain{index}")[0])
+    if record is not None:
+        return record.accept(code, found, gains, plot)
+    return gains
+
+
+def cutoff_khz(session):
+    _, plot = session.command("ac dec 100 100 40k")
+    session.command("let gain_db = vdb(vout) - vdb(vin)")
+    output, _ = session.command("meas ac g0 find gain_db at=100")
+    reference = need(values(output), "g0")[0]
+    output, _ = session.command(f"meas ac fc when gain_db={reference - 3.0103:.6f}")
+    return need(values(output), "fc")[0] / 1e3
+
+
+def open_session(name, stimulus="dc 0.9 ac 1"):
+    header, netlist, folder, temp, vdd = environment()
+    path = circuit.deck(folder / f"{name}.sp", header, [netlist, circuit.ROOT / "spice/saptrel.spice"], stimulus=stimulus)
+    return Session(path, folder, f"{name}.log"), folder, temp, vdd
+
+
+def trimmed(session):
+    """The production search, with gains from .ac, at 27 C and 1.8 V."""
+    session.command(f"option temp={SEARCH_TEMP}")
+    circuit.set_supply(session, SEARCH_VDD)
+    record = trim.Record(sys.stderr)
+    code = trim.search(lambda code: ac_gains(session, trim.TONES, record, code, SEARCH_VDD))
+    circuit.set_code(session, code, SEARCH_VDD)
+    return code
+
+
+def at_corner(session, temp, vdd, code):
+    session.command(f"option temp={temp:g}")
+    circuit.set_supply(session, vdd)
+    circuit.set_code(session, code, vdd)
+
+
+def bench_trim(out):
+    header, netlist, folder, temp, vdd = environment()
+    netlists = [netlist, circuit.ROOT / "spice/saptrel.spice"]
+    code = trim.trim(header, netlists, folder / "production", volts=vdd, out=sys.stderr)
+    session, folder, temp, vdd = open_session("trim_ac")
+    with session:
+        session.command(f"option temp={temp:g}")
+        circuit.set_supply(session, vdd)
+        circuit.set_code(session, code, vdd)
+        fc = cutoff_khz(session)
+        circuit.set_code(session, 16, vdd)
+        untrimmed = cutoff_khz(session)
+    out(code=code, fc_khz=fc, fc_untrimmed_khz=untrimmed)
+
+
+def bench_drift(out):
+    session, folder, temp, vdd = open_session("drift")
+    with session:
+        code = trimmed(session)
+        reference = cutoff_khz(session)
+        at_corner(session, temp, vdd, code)
+        moved = cutoff_khz(session)
+    out(code=code, fc_drift_pct=abs(moved - reference) / reference * 100)
+
+
+def bench_att(out):
+    session, folder, temp, vdd = open_session("att")
+    with session:
+        code = trimmed(session)
+        at_corner(session, temp, vdd, code)
+        low, high = ac_gains(session, (100, 32e3))
+    out(code=code, att_32k_db=low - high)
+
+
+def transient(session, folder, name, frequencies, stop):
+    session.command(f"tran 0.5u {stop:g} 0 0.5u")
+    data = folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    session.command(f"wrdata {data.name} v(vin) v(vout)")
+    time, (vin, vout) = tones.read_wrdata(data, 2)
+    return time, vin, vout
+
+
+def bench_main(out):
+    half = circuit.FULL_SCALE / 2
+    session, folder, temp, vdd = open_session("main", f"dc 0.9 ac 1 sin(0.9 {half} 1k)")
+    with session:
+        code = trimmed(session)
+        at_corner(session, temp, vdd, code)
+        session.command(f"alter @vins2[sin] = [ 0 {half} 32k ]")
+        time, vin, vout = transient(session, folder, "main", (1e3, 32e3), 3e-3)
+    inputs = tones.amplitudes(time, vin, (1e3, 32e3), 1e-3, 3e-3)
+    outputs = tones.amplitudes(time, vout, (1e3, 32e3), 1e-3, 3e-3)
+    low, high = (tones.gain_db(o, i) for o, i in zip(outputs, inputs))
+    out(code=code, rejection_db=low - high)
+
+
+def bench_thd(out):
+    session, folder, temp, vdd = open_session("thd", f"dc 0.9 ac 1 sin(0.9 {circuit.FULL_SCALE} 1k)")
+    figures = {}
+    with session:
+        code = trimmed(session)
+        at_corner(session, temp, vdd, code)
+        for name, modulation in (("thd_pct", 0.5), ("thd80_pct", 0.8)):
+            amplitude = circuit.FULL_SCALE * modulation / 0.5
+            session.command(f"alter @vins[sin] = [ 0.9 {amplitude:g} 1k ]")
+            time, vin, vout = transient(session, folder, name, (1e3,), 6e-3)
+            figures[name] = tones.thd_percent(time, vout, 1e3, 1e-3, 6e-3)
+    out(code=code, **figures)
+
+
+def bench_noise(out):
+    session, folder, temp, vdd = open_session("noise")
+    with session:
+        code = trimmed(session)
+        at_corner(session, temp, vdd, code)
+        (gain,) = ac_gains(session, (1e3,))
+        session.command("noise v(vout) vins dec 20 100 10k")
+        session.command("let total = noise2.onoise_total")
+        output, _ = session.command("print total")
+        (noise,) = need(values(output), "total")
+    signal = circuit.FULL_SCALE * 10 ** (gain / 20) / math.sqrt(2)
+    out(code=code, dr_db=20 * math.log10(signal / noise))
+
+
+BENCHES = {"trim": bench_trim, "drift": bench_drift, "att": bench_att, "main": bench_main, "thd": bench_thd,
+           "noise": bench_noise}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+
+    def out(**figures):
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
+
+    try:
+        BENCHES[args.bench](out)
+    except (SimulationError, trim.TrimError, tones.ToneError, ValueError) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
