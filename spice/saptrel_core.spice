@@ -151,13 +151,11 @@ Xmcs    ioo   k     cs    cs    sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 a
 Xmk     k     k     vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets k about 0.2 V above n
 * The follower loop rings with the gate load of ms and mn unless dn is slowed.
 * The series resistor puts a zero near the crossover to keep IC1 tracking to 32 kHz.
-XCF_0   dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 6 units, 10.9 pF
+XCF_0   dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 4 units, 7.3 pF
 XCF_1   dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF_2   dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF_3   dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF_4   dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF_5   dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRF     fz    vss   vss   sky130_fd_pr__res_high_po w=0.69 l=170  ; 80 kOhm
+XRF     fz    vss   vss   sky130_fd_pr__res_high_po w=0.69 l=250  ; 120 kOhm
 
 * ==============================================================================
 * Folds

@@ -24,7 +24,8 @@ XMSA  ya    ibias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=8   nf=1 m=4   ad=
 XMTA  sa    ibias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=8   nf=1 m=9   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMFA  fa    ya    vdd   vdd  sky130_fd_pr__pfet_01v8 w=40   l=8   nf=1       ad=11.6   as=11.6   pd=80.58   ps=80.58
 XMKA  sa    pcas  fa    vdd  sky130_fd_pr__pfet_01v8 w=10   l=1   nf=1       ad=2.9    as=2.9    pd=20.58   ps=20.58
-XCMA  xa    sa    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCMA  xa    ma    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZA  ma    sa    vss   sky130_fd_pr__res_high_po w=0.69 l=4000
 XMOA  oa    ya    vdd   vdd  sky130_fd_pr__pfet_01v8 w=40   l=8   nf=1       ad=11.6   as=11.6   pd=80.58   ps=80.58
 XMQA  iin   pcas  oa    vdd  sky130_fd_pr__pfet_01v8 w=10   l=1   nf=1       ad=2.9    as=2.9    pd=20.58   ps=20.58
 
@@ -38,7 +39,8 @@ XMSB  yb    ibias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=8   nf=1 m=4   ad=
 XMTB  sb    ibias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=8   nf=1 m=9   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMFB  fb    yb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=40   l=8   nf=1       ad=11.6   as=11.6   pd=80.58   ps=80.58
 XMKB  sb    pcas  fb    vdd  sky130_fd_pr__pfet_01v8 w=10   l=1   nf=1       ad=2.9    as=2.9    pd=20.58   ps=20.58
-XCMB  xb    sb    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCMB  xb    mb    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZB  mb    sb    vss   sky130_fd_pr__res_high_po w=0.69 l=4000
 
 * --------------------------------------------------------------------------
 * Degeneration
@@ -55,7 +57,8 @@ XMSC  yc    ibias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=8   nf=1       ad=
 XMTC  sc    ibias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=8   nf=1 m=9   ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMFC  fc    yc    vdd   vdd  sky130_fd_pr__pfet_01v8 w=40   l=8   nf=1       ad=11.6   as=11.6   pd=80.58   ps=80.58
 XMKC  sc    pcas  fc    vdd  sky130_fd_pr__pfet_01v8 w=10   l=1   nf=1       ad=2.9    as=2.9    pd=20.58   ps=20.58
-XCMC  xc    sc    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCMC  xc    mc    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZC  mc    sc    vss   sky130_fd_pr__res_high_po w=0.69 l=4000
 XRF   yc    gf    vss   sky130_fd_pr__res_high_po w=0.69 l=42400
 XCF   gf    vdd   gf    vss  sky130_fd_pr__nfet_01v8 w=100  l=20  nf=1 m=10  ad=29     as=29     pd=200.58  ps=200.58
 XMOC  oc    gf    vdd   vdd  sky130_fd_pr__pfet_01v8 w=40   l=8   nf=1       ad=11.6   as=11.6   pd=80.58   ps=80.58
