@@ -1,0 +1,33 @@
+# ------------------------------------------------------------------------------
+# Makefile  Saptrel benches, tests and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON ?= python3
+CONFIG := signoff/saptrel.toml
+TYPICAL := main trim att thd noise power loop
+
+.PHONY: all typical gmid test signoff check clean
+
+all: typical
+
+# typical-corner benches and their table
+typical:
+	@mkdir -p build
+	@for bench in $(TYPICAL); do \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/tt_$$bench.log 2>&1 || echo "$$bench: failed, see build/tt_$$bench.log"; \
+	done
+	@grep -h "^row " build/tt_*.log | sort
+
+gmid:
+	$(PYTHON) scripts/gmid_sweep.py --out build/gmid
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build
