@@ -18,12 +18,25 @@ drives a 5 pF ADC sampling load. The cutoff is trimmed once in production.
 
 ## 1 Results
 
-The table below holds the figures measured so far. Each comes from the schematic (no block is drawn yet) and names
-the run that made it. Every other row of the specification is still open and stands in signoff/pending with its reason.
+The table below holds the figures of one whole `signoff run signoff/saptrel.toml` (from `make check` on a clean
+clone). Each comes from the schematic, since no block is drawn yet. Worst means the worst corner of tt, ss_cold and
+ff_hot. Every row that is not met, or not measured, stands in signoff/pending with its reason.
 
-| Row | Figure | Limit | Run |
+| Row | Worst figure | Limit | Status |
 |---|---|---|---|
-| main_tt | 26.1 dB rejection of 32 kHz against 1 kHz, trimmed at code 15 | at least 21 dB | `signoff sim signoff/saptrel.toml main --corner tt`, schematic |
+| main_tt | 26.1 dB at tt | at least 21 dB | met |
+| main_corners | 21.2 dB at ss_cold | at least 21 dB | met |
+| attenuation | 21.4 dB at ss_cold | at least 21 dB | met |
+| fc_drift | 9.46 % at ss_cold, 0 C, 1.62 V | at most 12 % | met |
+| power | 14.3 uW at tt | at most 20 uW | met |
+| loop_pm | 58.5 degrees at ff_hot | at least 45 degrees | met |
+| loop_gm | 21.0 dB at ss_cold | at least 10 dB | met |
+| thd | 17.7 % at ss_cold (9.5 % at tt) | at most 1 % | missed |
+| thd80_stretch | 14.3 % at tt | at most 1 % | missed (stretch) |
+| fc_trim, fc_untrimmed | no value at ff_hot, where the search refused a passband gain of -3.57 dB | 7.76 to 8.24 kHz | not measured |
+| dr, dr_stretch | no value, bench error | at least 50 dB | not measured |
+| gain_sigma | no value, operating point fails with mismatch models | at most 0.3 dB | not measured |
+| startup, model_fc | no bench yet | | not built |
 
 ## 2 Use
 
