@@ -34,7 +34,7 @@ ff_hot. Every row that is not met, or not measured, stands in signoff/pending wi
 | thd | 17.7 % at ss_cold (9.5 % at tt) | at most 1 % | missed |
 | thd80_stretch | 14.3 % at tt | at most 1 % | missed (stretch) |
 | fc_trim, fc_untrimmed | no value at ff_hot, where the search refused a passband gain of -3.57 dB | 7.76 to 8.24 kHz | not measured |
-| dr, dr_stretch | no value, bench error | at least 50 dB | not measured |
+| dr | 49.9 dB at ff_hot (50.9 dB at best), from the run after the noise bench was mended | at least 50 dB | missed |
 | gain_sigma | no value, operating point fails with mismatch models | at most 0.3 dB | not measured |
 | startup, model_fc | no bench yet | | not built |
 
