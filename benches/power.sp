@@ -1,25 +1,7 @@
-* power: supply power with a full-scale 1 kHz input at code 16
-.include "../spice/saptrel.spice"
-
-vsup   vdd  0    {vdd}
-vcms   cms  0    0.9
-rcm    cms  vcm  1k
-vins   ins  0    dc 0.9 sin(0.9 0.2 1k)
-rin    ins  vin  1k
-vt4    st4  0    {vdd}
-rt4    st4  trim4 1k
-vt3    st3  0    0
-rt3    st3  trim3 1k
-vt2    st2  0    0
-rt2    st2  trim2 1k
-vt1    st1  0    0
-rt1    st1  trim1 1k
-vt0    st0  0    0
-rt0    st0  trim0 1k
-xdut   vdd  0    vin vcm trim4 trim3 trim2 trim1 trim0 vout saptrel
-cload  vout 0    5p
+* power: supply power with a full-scale 1 kHz input at the reset code 16
+.include "application.sp"
 
 .tran 2u 4m 0 2u
 .meas tran supply_a avg i(vsup) from=2m to=4m
-.meas tran power_uw param='-supply_a*vdd*1e6'
+.meas tran power_uw param='abs(supply_a)*vdd*1e6'
 .end

@@ -16,7 +16,7 @@ Xmout   co    ioo   vss   vss   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 a
 * loop 1: Mx Mo1 up, M2 Mout down
 Xmo1    g2    g2    iox   iox   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; diode at Io, Vds = Vgs
 Xmd2    h2    h2    g2    g2    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58  ; level shift for the M2 cascode, double width saves 20 mV of headroom
-Xm2a    c2    g2    ioo   ioo   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+Xm2a    c2    g2    ioo   ioo   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; 2 units for 2 Io, as Mx, so loop 1 holds 3 units a side
 Xm2b    c2    g2    ioo   ioo   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 Xmc2a   vdd   h2    c2    c2    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58  ; cascode at the density of md2 holds M2 drain at g2
 Xmc2b   vdd   h2    c2    c2    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
@@ -28,7 +28,7 @@ Xmo2a   g3    g3    iin   iin   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 a
 Xmo2b   g3    g3    iin   iin   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 Xmd3a   h3    h3    g3    g3    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58  ; level shift for the M3 cascode
 Xmd3b   h3    h3    g3    g3    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
-Xm3a    c3    g3    iox   iox   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+Xm3a    c3    g3    iox   iox   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; 2 units for 2 Io, as Mx, so loop 2 holds 4 units a side
 Xm3b    c3    g3    iox   iox   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 Xmc3a   vdd   h3    c3    c3    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58  ; holds M3 drain at g3
 Xmc3b   vdd   h3    c3    c3    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
@@ -37,16 +37,14 @@ Xmc3b   vdd   h3    c3    c3    sky130_fd_pr__nfet_01v8 w=300 l=3 nf=1 ad=87.0 a
 * Gate g2 sits one Io diode above iox, so at the density of mo1 the cascode source
 * lands on iox and every loop device works at Vds = Vgs. Drain-induced shifts then
 * cancel around both loops.
-Xmcx1   dx    g2    cx    cx    sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+Xmcx1   dx    g2    cx    cx    sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; density of mo1, so the drain of Mx lands on iox
 Xmcx2   dx    g2    cx    cx    sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-Xmco    dout  g2    co    co    sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-
+Xmco    dout  g2    co    co    sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; as mcx1, drain of Mout lands on iox
 * Iout copies: output, I5 node, C1 bottom
 Xmq1    cq1   ioo   vss   vss   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; output copy
-Xmcq1   iout  g2    cq1   cq1   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+Xmcq1   iout  g2    cq1   cq1   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; as mcx1, keeps the copy at the Vds of Mout
 Xmq2    cq2   ioo   vss   vss   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; removes Iout from the I5 node
-Xmcq2   iin   g2    cq2   cq2   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-
+Xmcq2   iin   g2    cq2   cq2   sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; as mcx1
 * ==============================================================================
 * Capacitor definitions
 * ==============================================================================
@@ -166,7 +164,7 @@ XRF     fz    vss   vss   sky130_fd_pr__res_high_po w=0.69 l=250  ; 120 kOhm
 
 * bias: io4 in, Io to h2, 2 Io to h3, Io to k
 Xmpb0   pb0   pbg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4 per Io
-Xmpbc0  pbg   iob   pb0   pb0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xmpbc0  pbg   iob   pb0   pb0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 40/1 cascode, short since only its Vsd matters
 XRB     pbg   iob   vss   sky130_fd_pr__res_high_po w=0.69 l=1760  ; 0.2 V at Io sets the input Vsd
 Xmpb1   pb1   pbg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xmpbc1  h2    iob   pb1   pb1   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -178,9 +176,9 @@ Xmpb4   pb4   pbg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as
 Xmpbc4  k     iob   pb4   pb4   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Iout: mout in, Iout to dn and to o
-Xmpo0   po0   pog   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpoc0  pog   dout  po0   po0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRO     pog   dout  vss   sky130_fd_pr__res_high_po w=0.69 l=1760
+Xmpo0   po0   pog   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4 per Io, moderate inversion for matching
+Xmpoc0  pog   dout  po0   po0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; cascode gate at the resistor bottom
+XRO     pog   dout  vss   sky130_fd_pr__res_high_po w=0.69 l=1760  ; 0.2 V at Io
 * the cascode gates take the bottom of the resistor, where mout pulls
 Xmpo1   po1   pog   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xmpoc1  dn    dout  po1   po1   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -188,11 +186,11 @@ Xmpo2   po2   pog   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as
 Xmpoc2  ioo   dout  po2   po2   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Ix: mx in, Ix to t
-Xmpx0   px0   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 2 units for 2 Io
+Xmpx0   px0   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 2 units for 2 Io  ; 2 units for Ix = 2 Io
 Xmpx1   px0   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmpxc0  pxg   dx    px0   px0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xmpxc0  pxg   dx    px0   px0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; cascode gate at the resistor bottom
 Xmpxc1  pxg   dx    px0   px0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRX     pxg   dx    vss   sky130_fd_pr__res_high_po w=0.69 l=880
+XRX     pxg   dx    vss   sky130_fd_pr__res_high_po w=0.69 l=880  ; 0.2 V at 2 Io
 Xmpx2   px2   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xmpx3   px2   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xmpxc2  iin   dx    px2   px2   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
