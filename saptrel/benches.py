@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -147,13 +148,72 @@ def bench_thd(out):
     out(code=code, **figures)
 
 
+NOISE_TOTAL = re.compile(r"^\s*onoise_total([._]\S+)?\s*=\s*(\S+)\s*$")
+
+
+def noise_table(output, count=10):
+    """Table of integrated output noise by device and by block, from ngspice's 'print all' of a noise2 plot."""
+    found = {}
+    for line in output.split("\n"):
+        if match := NOISE_TOTAL.match(line):
+            number = float(match[2])
+            if not math.isfinite(number):
+                raise SimulationError(f"ngspice printed onoise_total{match[1] or ''} = {match[2]}")
+            found[match[1][1:] if match[1] else ""] = number
+    total = found.pop("", None)
+    if not total or not found:
+        raise SimulationError("the noise plot holds no onoise_total or no per-device vectors")
+
+    # Each generator's vector extends its device's name (.id, .1overf, _thermal), so it is dropped.
+    generators = {name for name in found
+                  if any(name[:index] in found for index, letter in enumerate(name) if letter in "._")}
+    devices = {}
+    for name in set(found) - generators:
+        parts = re.sub(r"^[a-z]\.", "", name).split(".")
+        if parts[0] == "xdut":
+            parts = parts[1:]
+        if len(parts) >= 3:
+            parts = parts[:-1]
+        device = ".".join(parts)
+        devices[device] = devices.get(device, 0.0) + found[name] ** 2
+
+    power = total ** 2
+    if abs(sum(devices.values()) / power - 1) > 0.01:
+        raise SimulationError(f"device noise powers sum to {sum(devices.values()) / power:.3f} of onoise_total")
+
+    # Tables
+    blocks = {}
+    for device, part in devices.items():
+        block = device.split(".")[0] if "." in device else "testbench"
+        blocks[block] = blocks.get(block, 0.0) + part
+    ranked = sorted(devices.items(), key=lambda item: -item[1])[:count]
+    lines = [f"Integrated output noise 100 Hz to 10 kHz: {total * 1e6:.2f} uV rms", "",
+             f"{'Device':<20} {'Noise (uV rms)':>14} {'Share (%)':>10}"]
+    lines += [f"{device:<20} {math.sqrt(part) * 1e6:>14.2f} {part / power * 100:>10.2f}" for device, part in ranked]
+    lines += ["", f"{'Block':<20} {'Noise (uV rms)':>14} {'Share (%)':>10}"]
+    lines += [f"{block:<20} {math.sqrt(part) * 1e6:>14.2f} {part / power * 100:>10.2f}"
+              for block, part in sorted(blocks.items(), key=lambda item: -item[1])]
+    return "\n".join(lines) + "\n"
+
+
+def noise_contributors(session, folder):
+    output, _ = session.command("print all")
+    table = noise_table(output)
+    (folder / "noise_contributors.txt").write_text(table)
+    sys.stderr.write(table)
+
+
 def bench_noise(out):
     session, folder, temp, vdd = open_session("noise")
+    (folder / "noise_contributors.txt").unlink(missing_ok=True)
     with session:
         code = trimmed(session)
         at_corner(session, temp, vdd, code)
         (gain,) = ac_gains(session, (1e3,))
-        _, plot = session.command("noise v(vout) vins dec 20 100 10k")
+
+        # One summary a point makes ngspice keep every device's integrated noise in noise2.
+        _, plot = session.command("noise v(vout) vins dec 20 100 10k 1")
+        noise_contributors(session, folder)
         session.command(f"let total = {plot}.onoise_total")
         output, _ = session.command("print total")
         (noise,) = need(values(output), "total")
