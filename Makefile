@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/saptrel.toml
 TYPICAL := main trim att thd noise power loop
 
-.PHONY: all typical gmid test signoff check clean
+.PHONY: all typical gmid headroom gain300 test signoff check clean
 
 all: typical
 
@@ -20,6 +20,14 @@ typical:
 
 gmid:
 	$(PYTHON) scripts/gmid_sweep.py --out build/gmid
+
+# branch table at ss_cold, written into doc/headroom.rst
+headroom: gmid
+	$(PYTHON) scripts/headroom.py --tables build/gmid --doc doc/headroom.rst
+
+# mismatch of the DC gain over 300 seeds, outside CI
+gain300:
+	signoff sim $(CONFIG) gain --corner tt --samples 300
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,7 @@ from pathlib import Path
 
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", 0), "ff_hot": ("ff", 70)}
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-LENGTHS = [0.5, 1, 2, 4, 8]
+LENGTHS = [0.5, 1, 2, 3, 4, 8, 20]
 WIDTH = 10.0
 
 
@@ -30,7 +30,7 @@ xm d g 0 0 {DEVICES[kind]} w={WIDTH} l={length} nf=1 ad={area} as={area} pd={per
 .control
 set num_threads=1
 set wr_singlescale
-dc vgs 0 {sign * 1.2} {sign * 0.005}
+dc vgs 0 {sign * 1.8} {sign * 0.005}
 let id = abs(i(vds))
 let gm = abs(deriv(id))
 wrdata {raw} id gm

@@ -1,51 +1,50 @@
-* ==========================================================================
-* saptrel_trimdac.spice
-* Five-bit trim DAC with eight Io sinks
-* ==========================================================================
+* ------------------------------------------------------------------------------
+* saptrel_trimdac.spice  Five-bit trim DAC with eight Io sinks
+* ------------------------------------------------------------------------------
 
 .subckt saptrel_trimdac vdd vss iref trim4 trim3 trim2 trim1 trim0
 + io1 io2 io3 io4 io5 io6 io7 io8
 
-* --------------------------------------------------------------------------
-* trim pin buffers
-* --------------------------------------------------------------------------
+* ==============================================================================
+* Trim pin buffers
+* ==============================================================================
 * Each pin drives one inverter only. sel<k> routes bit k to the sum,
 * dump<k> routes it to vdd. The l=2.5 inverters keep the off-device
 * leakage in the pA range, where l=0.15 leaked 34 nA each at ff 70 C.
 
 * trim4
-XIN4   dump4  trim4  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP4   dump4  trim4  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJN4   sel4   dump4  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJP4   sel4   dump4  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN4   dump4  trim4  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum W, l=2.5 for pA leakage at ff_hot
+XIP4   dump4  trim4  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJN4   sel4   dump4  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; second inverter, as XIN4
+XJP4   sel4   dump4  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
 
 * trim3
-XIN3   dump3  trim3  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP3   dump3  trim3  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJN3   sel3   dump3  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJP3   sel3   dump3  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN3   dump3  trim3  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XIP3   dump3  trim3  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJN3   sel3   dump3  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJP3   sel3   dump3  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
 
 * trim2
-XIN2   dump2  trim2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP2   dump2  trim2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJN2   sel2   dump2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJP2   sel2   dump2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN2   dump2  trim2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XIP2   dump2  trim2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJN2   sel2   dump2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJP2   sel2   dump2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
 
 * trim1
-XIN1   dump1  trim1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP1   dump1  trim1  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJN1   sel1   dump1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJP1   sel1   dump1  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN1   dump1  trim1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XIP1   dump1  trim1  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJN1   sel1   dump1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJP1   sel1   dump1  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
 
 * trim0
-XIN0   dump0  trim0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP0   dump0  trim0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJN0   sel0   dump0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJP0   sel0   dump0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN0   dump0  trim0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XIP0   dump0  trim0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJN0   sel0   dump0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
+XJP0   sel0   dump0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
 
-* --------------------------------------------------------------------------
-* binary array, 2.37 nA units
-* --------------------------------------------------------------------------
+* ==============================================================================
+* Binary array, 2.37 nA units
+* ==============================================================================
 * Unit w=1.5 l=10 under a w=6 l=1.2 cascode, both gated by iref. The 33x
 * wider cascode sets the unit drain near UT*ln(34), so the reference
 * diode and every array cell see the same drain voltage.
@@ -53,121 +52,121 @@ XJP0   sel0   dump0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1 
 * Io/Iref = (58 + 2*code)/89, within 0.3 % of 0.65 + 0.7*code/31.
 
 * reference diode
-XRU    rdrain iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=89  ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRK    iref   iref   rdrain vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=89  ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRU    rdrain iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=89  ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 89 units of 15 um2 take Iref in weak inversion
+XRK    iref   iref   rdrain vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=89  ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 33x the unit's W/L parks its drain at UT ln(34)
 
 * fixed part
-XFU    fdrain iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=58  ad=0.435 as=0.435 pd=3.58 ps=3.58
-XFK    isum   iref   fdrain vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=58  ad=1.74 as=1.74 pd=12.58 ps=12.58
+XFU    fdrain iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=58  ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 58 units, the fixed 0.65 of Io
+XFK    isum   iref   fdrain vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=58  ad=1.74 as=1.74 pd=12.58 ps=12.58  ; cascode as XRK
 
 * bit 4
-XB4U   bd4    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=32  ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB4K   bk4    iref   bd4    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=32  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XB4S   isum   sel4   bk4    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB4D   vdd    dump4  bk4    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XB4U   bd4    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=32  ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 32 units, bit 4
+XB4K   bk4    iref   bd4    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=32  ad=1.74 as=1.74 pd=12.58 ps=12.58  ; cascode as XRK
+XB4S   isum   sel4   bk4    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; steering switch, gate at vdd, drop of millivolts
+XB4D   vdd    dump4  bk4    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; dump switch as XB4S
 
 * bit 3
-XB3U   bd3    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=16  ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB3K   bk3    iref   bd3    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=16  ad=1.74 as=1.74 pd=12.58 ps=12.58
-XB3S   isum   sel3   bk3    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB3D   vdd    dump3  bk3    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XB3U   bd3    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=16  ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 16 units, bit 3
+XB3K   bk3    iref   bd3    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=16  ad=1.74 as=1.74 pd=12.58 ps=12.58  ; cascode as XRK
+XB3S   isum   sel3   bk3    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
+XB3D   vdd    dump3  bk3    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
 
 * bit 2
-XB2U   bd2    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=8   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB2K   bk2    iref   bd2    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=8   ad=1.74 as=1.74 pd=12.58 ps=12.58
-XB2S   isum   sel2   bk2    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB2D   vdd    dump2  bk2    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XB2U   bd2    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=8   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 8 units, bit 2
+XB2K   bk2    iref   bd2    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=8   ad=1.74 as=1.74 pd=12.58 ps=12.58  ; cascode as XRK
+XB2S   isum   sel2   bk2    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
+XB2D   vdd    dump2  bk2    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
 
 * bit 1
-XB1U   bd1    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=4   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB1K   bk1    iref   bd1    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=4   ad=1.74 as=1.74 pd=12.58 ps=12.58
-XB1S   isum   sel1   bk1    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB1D   vdd    dump1  bk1    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XB1U   bd1    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=4   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 4 units, bit 1
+XB1K   bk1    iref   bd1    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=4   ad=1.74 as=1.74 pd=12.58 ps=12.58  ; cascode as XRK
+XB1S   isum   sel1   bk1    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
+XB1D   vdd    dump1  bk1    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
 
 * bit 0
-XB0U   bd0    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=2   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB0K   bk0    iref   bd0    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
-XB0S   isum   sel0   bk0    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
-XB0D   vdd    dump0  bk0    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XB0U   bd0    iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=2   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 2 units, one LSB
+XB0K   bk0    iref   bd0    vss  sky130_fd_pr__nfet_01v8 w=6    l=1.2  nf=1 m=2   ad=1.74 as=1.74 pd=12.58 ps=12.58  ; cascode as XRK
+XB0S   isum   sel0   bk0    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
+XB0D   vdd    dump0  bk0    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1   ad=0.435 as=0.435 pd=3.58 ps=3.58  ; as XB4S
 
-* --------------------------------------------------------------------------
+* ==============================================================================
 * Io turn-around, self-cascoded pfet pair
-* --------------------------------------------------------------------------
+* ==============================================================================
 * 20 units of w=4 l=8 under w=20 l=1, at most 14 nA per unit
-XPD    pdiode isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPDC   isum   isum   pdiode vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM    pcopy  isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPMC   nsum   isum   pcopy  vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPD    pdiode isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 20 units of 4/8, long L for output resistance
+XPDC   isum   isum   pdiode vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 40x the W/L of XPD parks its drain 0.15 V below vdd
+XPM    pcopy  isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of XPD
+XPMC   nsum   isum   pcopy  vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XPDC
 
-* --------------------------------------------------------------------------
-* strong-inversion output mirror
-* --------------------------------------------------------------------------
+* ==============================================================================
+* Strong-inversion output mirror
+* ==============================================================================
 * Every leg is four w=3.5 l=17 segments in series (l=68, 238 um2, Vov
 * about 0.22 V at 210 nA) under a w=12 l=2 cascode. The cascodes share
 * the diode gate, which leaves about 0.2 V across each stack, so the
 * ports hold Io down to 0.3 V without a separate bias branch.
 
 * diode
-XNDC   nsum   nsum   ndm    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XND0   ndm    nsum   nds0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XND1   nds0   nsum   nds1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XND2   nds1   nsum   nds2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XND3   nds2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XNDC   nsum   nsum   ndm    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; its Vgs leaves about 0.2 V across the segments
+XND0   ndm    nsum   nds0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; four 3.5/17 segments in series, 238 um2, Vov about 0.22 V
+XND1   nds0   nsum   nds1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XND2   nds1   nsum   nds2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XND3   nds2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io1
-XO1C   io1    nsum   o1m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO10   o1m    nsum   o1s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO11   o1s0   nsum   o1s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO12   o1s1   nsum   o1s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO13   o1s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO1C   io1    nsum   o1m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO10   o1m    nsum   o1s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO11   o1s0   nsum   o1s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO12   o1s1   nsum   o1s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO13   o1s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io2
-XO2C   io2    nsum   o2m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO20   o2m    nsum   o2s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO21   o2s0   nsum   o2s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO22   o2s1   nsum   o2s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO23   o2s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO2C   io2    nsum   o2m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO20   o2m    nsum   o2s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO21   o2s0   nsum   o2s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO22   o2s1   nsum   o2s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO23   o2s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io3
-XO3C   io3    nsum   o3m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO30   o3m    nsum   o3s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO31   o3s0   nsum   o3s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO32   o3s1   nsum   o3s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO33   o3s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO3C   io3    nsum   o3m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO30   o3m    nsum   o3s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO31   o3s0   nsum   o3s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO32   o3s1   nsum   o3s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO33   o3s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io4
-XO4C   io4    nsum   o4m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO40   o4m    nsum   o4s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO41   o4s0   nsum   o4s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO42   o4s1   nsum   o4s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO43   o4s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO4C   io4    nsum   o4m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO40   o4m    nsum   o4s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO41   o4s0   nsum   o4s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO42   o4s1   nsum   o4s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO43   o4s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io5
-XO5C   io5    nsum   o5m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO50   o5m    nsum   o5s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO51   o5s0   nsum   o5s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO52   o5s1   nsum   o5s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO53   o5s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO5C   io5    nsum   o5m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO50   o5m    nsum   o5s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO51   o5s0   nsum   o5s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO52   o5s1   nsum   o5s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO53   o5s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io6
-XO6C   io6    nsum   o6m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO60   o6m    nsum   o6s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO61   o6s0   nsum   o6s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO62   o6s1   nsum   o6s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO63   o6s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO6C   io6    nsum   o6m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO60   o6m    nsum   o6s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO61   o6s0   nsum   o6s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO62   o6s1   nsum   o6s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO63   o6s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io7
-XO7C   io7    nsum   o7m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO70   o7m    nsum   o7s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO71   o7s0   nsum   o7s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO72   o7s1   nsum   o7s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO73   o7s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO7C   io7    nsum   o7m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO70   o7m    nsum   o7s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO71   o7s0   nsum   o7s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO72   o7s1   nsum   o7s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO73   o7s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io8
-XO8C   io8    nsum   o8m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO80   o8m    nsum   o8s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO81   o8s0   nsum   o8s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO82   o8s1   nsum   o8s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
-XO83   o8s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58
+XO8C   io8    nsum   o8m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO80   o8m    nsum   o8s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO81   o8s0   nsum   o8s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO82   o8s1   nsum   o8s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO83   o8s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 .ends saptrel_trimdac
