@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/saptrel.toml
-TYPICAL := main trim att thd noise power loop
+TYPICAL := main trim att thd noise gain power loop start
 
 .PHONY: all typical gmid headroom gain300 test signoff check clean
 
