@@ -18,9 +18,10 @@ drives a 5 pF ADC sampling load. The cutoff is trimmed once in production.
 
 ## 1 Results
 
-The table below holds the figures of one whole `signoff run signoff/saptrel.toml` (from `make check` on a clean
-clone). Each comes from the schematic, since no block is drawn yet. Worst means the worst corner of tt, ss_cold and
-ff_hot. Every row that is not met, or not measured, stands in signoff/pending with its reason.
+The table below holds the figures of one whole `signoff run signoff/saptrel.toml`, made by `.ci/run` (`make check`)
+on a clean clone of the commit that added the start-up bench. Each comes from the schematic, since no block is drawn
+yet. Worst means the worst corner of tt, ss_cold and ff_hot. The run ended SIGNOFF OPEN, and every row that is not
+met, or not measured, stands in signoff/pending with its reason.
 
 | Row | Worst figure | Limit | Status |
 |---|---|---|---|
@@ -29,14 +30,27 @@ ff_hot. Every row that is not met, or not measured, stands in signoff/pending wi
 | attenuation | 21.4 dB at ss_cold | at least 21 dB | met |
 | fc_drift | 9.46 % at ss_cold, 0 C, 1.62 V | at most 12 % | met |
 | power | 14.3 uW at tt | at most 20 uW | met |
+| gain_sigma | 0.2998 dB at tt, 30 samples | at most 0.3 dB | met |
+| startup | 0.99997 to 1.00003 | 0.98 to 1.02 | met |
 | loop_pm | 58.5 degrees at ff_hot | at least 45 degrees | met |
 | loop_gm | 21.0 dB at ss_cold | at least 10 dB | met |
 | thd | 17.7 % at ss_cold (9.5 % at tt) | at most 1 % | missed |
 | thd80_stretch | 14.3 % at tt | at most 1 % | missed (stretch) |
-| fc_trim, fc_untrimmed | no value at ff_hot, where the search refused a passband gain of -3.57 dB | 7.76 to 8.24 kHz | not measured |
-| dr | 49.9 dB at ff_hot (50.9 dB at best), from the run after the noise bench was mended | at least 50 dB | missed |
-| gain_sigma | no value, operating point fails with mismatch models | at most 0.3 dB | not measured |
-| startup, model_fc | no bench yet | | not built |
+| fc_trim | 8.18 kHz at tt (code 16), 7.55 kHz at ss_cold (code 26), no value at ff_hot, where the search refused a passband gain of -3.57 dB | 7.76 to 8.24 kHz | missed |
+| fc_untrimmed | 8.18 kHz at tt, 6.55 kHz at ss_cold | reported only | not measured at ff_hot |
+| dr | 49.9 dB at ff_hot (50.9 dB at ss_cold) | at least 50 dB | missed |
+| dr_stretch | 49.9 dB at ff_hot | at least 56 dB | missed (stretch) |
+| local_pm, local_gm, model_fc | no bench yet | | not built |
+
+The planted fault tests/faults/no_startup.patch (start-up branch removed) fails the startup row, as the sign-off
+requires. Runs outside CI add the following records, each in doc/notes/ with the run that made it.
+
+| Record | Figure | Source |
+|---|---|---|
+| gain_sigma over 300 samples (`make gain300`) | 0.307 dB, a miss | schematic, tt |
+| branch headroom at ss_cold, code 31 (`make headroom`) | 12 of 40 branches under 100 mV, listed in doc/headroom.rst | gm/ID tables |
+| output-noise contributors | xcore.xmpb0 leads with 22.9 % at ss_cold, doc/notes/noise-contributors.md | schematic |
+| full scale from the transconductor's DC sweep | 180.7 mV at ss_cold and 231.0 mV at ff_hot, doc/notes/full-scale-at-corners.md | schematic |
 
 ## 2 Use
 
@@ -61,6 +75,8 @@ tries with its two gains and the plot they came from, then the trimmed code.
 | saptrel/ | the trim procedure, the tone measurement and the whole-macro benches |
 | benches/ | plain ngspice decks of the sign-off, and block decks under benches/blocks/ |
 | scripts/gmid_sweep.py | gm/ID tables of nfet_01v8 and pfet_01v8 swept from the kit (`make gmid`, into build/gmid) |
+| scripts/headroom.py | branch headroom table at ss_cold (`make headroom`), written into doc/headroom.rst |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/notes/ | one note a design failure, with its cause and fix |
-| tests/ | pytest cases; inputs the tests write go in tests/cases/ |
+| doc/ | the core's derivation (core.rst), the headroom table (headroom.rst) and the design review table |
+| doc/notes/ | one note a design failure or record, with its cause and fix |
+| tests/ | pytest cases; inputs the tests write go in tests/cases/, planted faults in tests/faults/ |
