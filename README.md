@@ -19,7 +19,7 @@ drives a 5 pF ADC sampling load. The cutoff is trimmed once in production.
 ## 1 Results
 
 The table below holds the figures of one whole `signoff run signoff/saptrel.toml`, made by `.ci/run` (`make check`)
-on a clean clone of the commit that added the start-up bench. Each comes from the schematic, since no block is drawn
+on a clean clone of commit 2793a96, which added the start-up bench. Each comes from the schematic, since no block is drawn
 yet. Worst means the worst corner of tt, ss_cold and ff_hot. The run ended SIGNOFF OPEN, and every row that is not
 met, or not measured, stands in signoff/pending with its reason.
 
