@@ -4,14 +4,14 @@
 
 PYTHON ?= python3
 CONFIG := signoff/saptrel.toml
-TYPICAL := main trim att thd noise gain power loop start
+TYPICAL := main trim att thd noise gain power loop local start
 
-.PHONY: all typical gmid headroom gain300 test signoff check clean
+.PHONY: all typical gmid headroom gain300 blocks test signoff check clean
 
 all: typical
 
 # typical-corner benches and their table
-typical:
+typical: layout
 	@mkdir -p build
 	@for bench in $(TYPICAL); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/tt_$$bench.log 2>&1 || echo "$$bench: failed, see build/tt_$$bench.log"; \
@@ -29,13 +29,33 @@ headroom: gmid
 gain300:
 	signoff sim $(CONFIG) gain --corner tt --samples 300
 
+# every block deck at the corners and the crossings, outside CI
+blocks:
+	@mkdir -p build
+	$(PYTHON) scripts/blocks.py > build/blocks.txt; status=$$?; cat build/blocks.txt; exit $$status
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations; the second simulates the extracted core
+signoff: layout
+	status=0; for config in signoff/saptrel_core.toml $(CONFIG); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 check: test signoff
 
 clean:
 	rm -rf build
+
+# core layout, its sign-off and its picture
+.PHONY: layout layout-signoff layout-png
+layout:
+	$(PYTHON) layout/saptrel_core.py --out build/layout/saptrel_core.gds
+
+layout-signoff: layout
+	signoff run signoff/saptrel_core.toml
+
+# needs the klayout module, which PYTHON_EXE names where it is not in python3
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py build/layout/saptrel_core.gds doc/layout.png

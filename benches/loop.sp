@@ -1,64 +1,46 @@
-* loop: output amplifier loop gain into the 5 pF sampling load
+* loop: output amplifier loop opened in the macro, 5 pF sampling load
+* ------------------------------------------------------------------------------
+* loop.sp  Output amplifier loop opened in the macro
+* ------------------------------------------------------------------------------
+
+.include ../spice/saptrel.spice
+
 * ==============================================================================
-* tia_loop.sp  --  saptrel_tia loop gain and stability margins
+* Supplies, inputs and trim pins
 * ==============================================================================
 
-.include ../spice/saptrel_tia.spice
+vsup   vdd   0     {vdd}
+vcms   cms   0     0.9
+rcm    cms   vcm   1k
+vins   ins   0     0.9
+rin    ins   vin   1k
 
+vt4    st4   0     0
+rt4    st4   trim4 1k
+vt3    st3   0     0
+rt3    st3   trim3 1k
+vt2    st2   0     0
+rt2    st2   trim2 1k
+vt1    st1   0     0
+rt1    st1   trim1 1k
+vt0    st0   0     0
+rt0    st0   trim0 1k
 
-* ------------------------------------------------------------------------------
-* Supplies and bias
-* ------------------------------------------------------------------------------
-Vdd    vdd     0      {vdd}
-Vref   vcmsrc  0      0.9
-Rcm    vcmsrc  vcm    10k
-Iref   vdd     ibias  100n
+* ==============================================================================
+* Macro with the output amplifier's loop open
+* ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Core output and replica models
-* ------------------------------------------------------------------------------
-* The 50 MOhm core output resistance returns to the vcm source, an AC ground,
-* so that it draws no DC current from inn.
-Icore  inn     0      200n
-Ccore  inn     0      2p
-Rcore  inn     vcmsrc 50Meg
-Irep   0       idc    200n
-Crep   idc     0      2p
+xdut   vdd 0 vin vcm trim4 trim3 trim2 trim1 trim0 d5 g5 ya ya yb yb yc yc dn dn saptrel_loops
+cload  d5    0     5p
 
-* ------------------------------------------------------------------------------
-* Device under test, ADC load and loop probe
-* ------------------------------------------------------------------------------
-Xtia   vdd 0 inn idc vcm ibias out fb saptrel_tia
-Cadc   out     0      5p
-Vprobe out     fb     dc 0 ac 1
-Iprobe 0       fb     dc 0 ac 0
+* probe
+vp5    d5    g5    dc 0 ac 0
+ip5    0     g5    dc 0 ac 0
 
 .control
-set num_threads=1
-
-op
-print v(out) v(inn) v(xtia.tail) v(xtia.stage1) v(xtia.diode)
-print -i(vdd)
-
-* voltage injection, then current injection
-ac dec 40 10 100Meg
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 10 100Meg
-
-* Middlebrook combination of the two return ratios
-let tv      = -ac1.v(out)/ac1.v(fb)
-let ti      = -ac2.i(vprobe)/(ac2.i(vprobe) + 1)
-let loop    = (tv*ti - 1)/(tv + ti + 2)
-let loopdb  = db(loop)
-let loopph  = cph(loop)*180/pi
-let margin  = 180 + loopph
-let gainmar = -loopdb
-
-meas ac dc_gain_db find loopdb at=10
-meas ac ugf_hz     when loopdb=0 fall=1
-meas ac pm_deg     find margin when loopdb=0 fall=1
-meas ac gm_db      find gainmar when loopph=-180 fall=1
+set loops = ( 5 )
+set cases = ( 0 1 2 )
 .endc
+.include margins.inc
 
 .end

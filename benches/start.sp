@@ -35,26 +35,36 @@ cload  vout  0      5p
 
 * Gate levels of the live reference loop, near its operating point at every
 * corner. They are 0 V in the ramp run, as is every other node.
-.ic v(xdut.xptat.vn)={forced*0.4} v(xdut.xptat.vc)={forced*0.8} v(xdut.xptat.vp)={forced*(vdd-0.9)}
+.ic v(xdut.xmacro.xptat.vn)={forced*0.4} v(xdut.xmacro.xptat.vc)={forced*0.8} v(xdut.xmacro.xptat.vp)={forced*(vdd-0.9)}
 
 .control
 set num_threads=1
 set strict_errorhandling
 
 * ramp run, every node from 0 V
-save v(xdut.xptat.sr)
+save v(xdut.xmacro.xptat.sr) v(vout)
 tran 20u 30m uic
-meas tran ramp_sr      find v(xdut.xptat.sr) at=30m
-meas tran ramp_sr_25ms find v(xdut.xptat.sr) at=25m
+meas tran ramp_sr      find v(xdut.xmacro.xptat.sr) at=30m
+meas tran ramp_sr_25ms find v(xdut.xmacro.xptat.sr) at=25m
+
+* the whole macro settled after the ramp
+meas tran vout_early avg v(vout) from=24m to=25m
+meas tran vout_late  avg v(vout) from=29m to=30m
+meas tran vout_max   max v(vout) from=29m to=30m
+meas tran vout_min   min v(vout) from=29m to=30m
+let macro_drift_mv = 1000*abs(vout_late - vout_early)
+let macro_ripple_mv = 1000*(vout_max - vout_min)
+let macro_offset_mv = 1000*(vout_late - 0.9)
+print macro_drift_mv macro_ripple_mv macro_offset_mv
 set ramp_sr = "$&ramp_sr"
 set ramp_sr_25ms = "$&ramp_sr_25ms"
 
 * forced run
 alterparam forced = 1
 reset
-save v(xdut.xptat.sr)
+save v(xdut.xmacro.xptat.sr)
 tran 20u 20m
-meas tran live_sr find v(xdut.xptat.sr) at=20m
+meas tran live_sr find v(xdut.xmacro.xptat.sr) at=20m
 
 * The drop across the degeneration resistor stands for the reference current.
 * The forced run counts as live with at least 30 mV there, 40 % of the lowest

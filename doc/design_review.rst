@@ -43,3 +43,54 @@ S1    serious   Core and transconductor feedback loops have no stability    the 
                 bench, and .ac at rest hides an oscillation.                transient with a clean .ac; local_pm and
                                                                             local_gm (open)
 ====  ========  ==========================================================  ==================================================
+
+2 Review of the whole circuit and of the repairs
+------------------------------------------------
+
+The first whole circuit was then read with its netlists, waveforms and one whole sign-off, and a second reviewer
+worked the repairs by hand from the netlists and the kit's model cards. The table gives each finding with its fix
+and the test or run that covers it, under the same convention as above.
+
+====  ========  ==========================================================  ==================================================
+ID    Severity  Failing case and fix                                        Test or run
+====  ========  ==========================================================  ==================================================
+V1    serious   The transconductor's local loop rang near 200 kHz in the    bench local (local_pm, local_gm) at codes 0 and
+                macro. Its compensation capacitor now goes from x to vss,   31, at rest and at both full-scale extremes;
+                and each of its three loops opens at a port pair that the   benches/blocks/macro_step.sp (small step at rest)
+                top level joins.
+V2    serious   Transient figures came from an oscillating circuit. The     tests/test_tones.py (falling and unsettled
+                production search refuses a part whose ratio does not      ratios); waveforms of each transient bench at rest
+                rise with the code.
+V3    serious   The stopband came back up above the notch. The follower     scripts/response.py, doc/response.png (three
+                was recompensated against its real loop.                    corners against the ideal Butterworth)
+V4    serious   Trim span compressed to 1.72. Iin,dc now comes from the     fc against the code at three corners in
+                trimmed Io through a pfet copy in the DAC, so every         doc/notes/; fc_trim
+                current of the core scales with the code.
+V5    serious   The gain deck gave no value. In batch mode vdb() in a       gain_sigma with 30 samples; make gain300
+                .meas saved nothing; the deck saves v(vout).
+V6    serious   m= shared one mismatch draw. The transconductor and the     gain_sigma
+                reference use repeated instances; the DAC's binary array
+                and turn-around keep m, since the trim absorbs their
+                errors.
+V7    minor     The core's loops are stacked, not alternating. Kept, with   doc/core.rst; drawn core (each stacked device in
+                the reason in doc/core.rst.                                 its own isolated p-well)
+V8    minor     Housekeeping. bsim4v5.out removed and ignored, size         make blocks (scripts/blocks.py) at the corners and
+                reasons given, one banner style; block decks take the       the crossings
+                kit from PDK_ROOT and the sign-off's .spiceinit lines.
+V9    serious   Bias noise set the dynamic range. The core's bias fold and  noise bench, dr at every corner
+                the transconductor's bias take RC filters of 50 Hz or
+                below, with MIM capacitors.
+H1    serious   Full scale moves with the code. R_D and Rf are 1.5 MOhm,    benches main, thd and noise take full scale from
+                and every bench takes full scale from the transconductance  the corner and code
+                at its corner and code.
+H2    serious   Fold resistors carry currents that scale with the code.     doc/headroom.rst (open)
+                Not mended; the branch table stands.
+H3    serious   Local stability rows missed the worst operating points.     bench local: codes 0 and 31, rest, both extremes,
+                The bench local covers them.                                follower sink at 0.3 and 1.5 Iin,dc
+H4    serious   The output amplifier's loop bench loaded inn with 4 pF.     bench loop (loop_pm, loop_gm), opened in the macro
+                The loop is opened in the macro; Rz and Cc retuned; the
+                ideal 1 Ohm join of idc and inn removed.
+H5    serious   The idc filter capacitor was a MOS device near threshold.   .ac of the filters at the three corners,
+                It is now an nfet in an isolated p-well whose gate sits at  doc/notes/gm-bias-filters.md
+                vdd, inverted at every corner.
+====  ========  ==========================================================  ==================================================

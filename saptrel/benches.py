@@ -111,6 +111,22 @@ def bench_att(out):
     out(code=code, att_32k_db=low - high)
 
 
+def full_scale(session):
+    """Input amplitude for a current amplitude of half Iin,dc, by the transconductance 20 mV above vcm."""
+    currents = []
+    for level in (circuit.VCM, circuit.VCM + 0.02):
+        session.command(f"alter vins dc={level:g}")
+        session.command("op")
+        session.command(f"let iin_now = {circuit.IIN_PROBE}")
+        output, _ = session.command("print iin_now")
+        currents += need(values(output), "iin_now")
+    session.command(f"alter vins dc={circuit.VCM:g}")
+    transconductance = (currents[1] - currents[0]) / 0.02
+    if not currents[0] or not transconductance:
+        raise SimulationError(f"no transconductor current: {currents[0]:.3g} A, {transconductance:.3g} S")
+    return 0.5 * abs(currents[0] / transconductance)
+
+
 def transient(session, folder, name, frequencies, stop):
     session.command(f"tran 0.5u {stop:g} 0 0.5u")
     data = folder / f"{name}.dat"
@@ -126,12 +142,14 @@ def bench_main(out):
     with session:
         code = trimmed(session)
         at_corner(session, temp, vdd, code)
-        session.command(f"alter @vins2[sin] = [ 0 {half} 32k ]")
+        half = full_scale(session) / 2
+        session.command(f"alter @vins[sin] = [ 0.9 {half:.6g} 1k ]")
+        session.command(f"alter @vins2[sin] = [ 0 {half:.6g} 32k ]")
         time, vin, vout = transient(session, folder, "main", (1e3, 32e3), 3e-3)
     inputs = tones.amplitudes(time, vin, (1e3, 32e3), 1e-3, 3e-3)
     outputs = tones.amplitudes(time, vout, (1e3, 32e3), 1e-3, 3e-3)
     low, high = (tones.gain_db(o, i) for o, i in zip(outputs, inputs))
-    out(code=code, rejection_db=low - high)
+    out(code=code, full_scale_v=2 * half, rejection_db=low - high)
 
 
 def bench_thd(out):
@@ -140,12 +158,13 @@ def bench_thd(out):
     with session:
         code = trimmed(session)
         at_corner(session, temp, vdd, code)
+        scale = full_scale(session)
         for name, modulation in (("thd_pct", 0.5), ("thd80_pct", 0.8)):
-            amplitude = circuit.FULL_SCALE * modulation / 0.5
+            amplitude = scale * modulation / 0.5
             session.command(f"alter @vins[sin] = [ 0.9 {amplitude:g} 1k ]")
             time, vin, vout = transient(session, folder, name, (1e3,), 6e-3)
             figures[name] = tones.thd_percent(time, vout, 1e3, 1e-3, 6e-3)
-    out(code=code, **figures)
+    out(code=code, full_scale_v=scale, **figures)
 
 
 NOISE_TOTAL = re.compile(r"^\s*onoise_total([._]\S+)?\s*=\s*(\S+)\s*$")
@@ -170,7 +189,7 @@ def noise_table(output, count=10):
     devices = {}
     for name in set(found) - generators:
         parts = re.sub(r"^[a-z]\.", "", name).split(".")
-        if parts[0] == "xdut":
+        while parts[0] in ("xdut", "xmacro"):
             parts = parts[1:]
         if len(parts) >= 3:
             parts = parts[:-1]
@@ -209,6 +228,7 @@ def bench_noise(out):
     with session:
         code = trimmed(session)
         at_corner(session, temp, vdd, code)
+        scale = full_scale(session)
         (gain,) = ac_gains(session, (1e3,))
 
         # One summary a point makes ngspice keep every device's integrated noise in noise2.
@@ -217,8 +237,8 @@ def bench_noise(out):
         session.command(f"let total = {plot}.onoise_total")
         output, _ = session.command("print total")
         (noise,) = need(values(output), "total")
-    signal = circuit.FULL_SCALE * 10 ** (gain / 20) / math.sqrt(2)
-    out(code=code, dr_db=20 * math.log10(signal / noise))
+    signal = scale * 10 ** (gain / 20) / math.sqrt(2)
+    out(code=code, full_scale_v=scale, dr_db=20 * math.log10(signal / noise))
 
 
 BENCHES = {"trim": bench_trim, "drift": bench_drift, "att": bench_att, "main": bench_main, "thd": bench_thd,

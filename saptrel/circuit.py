@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VCM = 0.9
 FULL_SCALE = 0.2
+IIN_PROBE = "@m.xdut.xmacro.xgm.xmoutcascode_a.msky130_fd_pr__pfet_01v8[id]"
 BITS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 
 

@@ -59,6 +59,14 @@ def search(measure, target=TARGET_DB, bits=5):
             ratios[code + 1] = measure(code + 1)
         if abs(ratios[code + 1] - target) < abs(ratios[code] - target):
             code += 1
+
+    # A part whose ratio does not rise with the code is faulty or unsettled,
+    # and no code found on it can be trusted.
+    measured = sorted(ratios.items())
+    for (lower, low), (upper, high) in zip(measured, measured[1:]):
+        if not high > low:
+            raise TrimError(f"ratio does not rise with the code: {low:.3f} dB at code {lower}, "
+                            f"{high:.3f} dB at code {upper}")
     return code
 
 

@@ -1,15 +1,8 @@
 * ------------------------------------------------------------------------------
-* saptrel_tia.spice  Output transimpedance amplifier, 2 MOhm
+* saptrel_tia.spice  Output transimpedance amplifier, 1.5 MOhm
 * ------------------------------------------------------------------------------
 
-.subckt saptrel_tia vdd vss inn idc vcm ibias out fb
-
-* ==============================================================================
-* Replica current join
-* ==============================================================================
-* idc and inn are one net in layout. SPICE cannot merge two ports of a
-* subcircuit, so the wire is written as a 1 Ohm resistor.
-Rwire idc inn 1  ; stands for the wire joining idc and inn
+.subckt saptrel_tia vdd vss inn vcm ibias out fb
 
 * ==============================================================================
 * Bias mirror
@@ -59,30 +52,29 @@ XMload2 stage1 diode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1
 XMdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1
 + ad={0.29*20} as={0.29*20} pd={2*(20+0.29)} ps={2*(20+0.29)}  ; 1 uA, L=1 keeps the gate load on stage1 small
 
-* Rz (1.3 MOhm) is far above 1/gm of the driver (50 kOhm). Its left-half-plane
-* zero near 240 kHz gives back the phase that the 4 pF at inn takes out of the
-* feedback factor between 20 and 100 kHz.
-XRz1    stage1 zero1 vss sky130_fd_pr__res_high_po w=0.69 l=1400  ; half of Rz, 660 kOhm
-XRz2    zero1  zero2 vss sky130_fd_pr__res_high_po w=0.69 l=1400  ; as XRz1
+* Rz (470 kOhm) is well above 1/gm of the driver (about 30 kOhm), so its
+* zero lies in the left half plane near 400 kHz and returns the phase of the
+* driver's pole into the 5 pF load.
+XRz1    stage1 zero1 vss sky130_fd_pr__res_high_po w=0.69 l=500  ; half of Rz, 235 kOhm
+XRz2    zero1  zero2 vss sky130_fd_pr__res_high_po w=0.69 l=500  ; as XRz1
 
 * Miller capacitor
-XCc     zero2  out   sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF sets the dominant pole with stage1
+XCc     zero2  out   sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pF puts the crossover near 500 kHz, below the driver's pole
 
 * ==============================================================================
 * Feedback network
 * ==============================================================================
-* Rf is split in eight segments of 250 kOhm so that its substrate
-* capacitance (about 0.3 pF in all) is spread along the body
-XRf1 inn  rf1  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; one eighth of Rf, 250 kOhm
+* Rf equals the transconductor's degeneration, so the passband gain is 0 dB
+* at every code and corner. It is split in six segments of 250 kOhm so that
+* its substrate capacitance (about 0.2 pF in all) is spread along the body.
+XRf1 inn  rf1  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; one sixth of Rf, 250 kOhm
 XRf2 rf1  rf2  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
 XRf3 rf2  rf3  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
 XRf4 rf3  rf4  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
 XRf5 rf4  rf5  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
-XRf6 rf5  rf6  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
-XRf7 rf6  rf7  vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
-XRf8 rf7  fb   vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
+XRf6 rf5  fb   vss sky130_fd_pr__res_high_po w=0.69 l=529.5  ; as XRf1
 
 * feedback capacitor
-XCf  inn  fb  sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06  ; 0.9 pF, with Rf a pole near 90 kHz at typical
+XCf  inn  fb  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3  ; 1.2 pF, with Rf a pole near 90 kHz at typical
 
 .ends saptrel_tia

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt saptrel_trimdac vdd vss iref trim4 trim3 trim2 trim1 trim0
-+ io1 io2 io3 io4 io5 io6 io7 io8
++ io1 io2 io3 io4 io5 io6 io7 io8 iop
 
 * ==============================================================================
 * Trim pin buffers
@@ -50,6 +50,8 @@ XJP0   sel0   dump0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1 
 * diode and every array cell see the same drain voltage.
 * 89 units take Iref, one LSB is 2 units and the fixed part 58 units, so
 * Io/Iref = (58 + 2*code)/89, within 0.3 % of 0.65 + 0.7*code/31.
+* The array and the turn-around keep m. Their errors scale Io at every
+* code alike or move single steps, and the production trim absorbs both.
 
 * reference diode
 XRU    rdrain iref   vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=10   nf=1 m=89  ad=0.435 as=0.435 pd=3.58 ps=3.58  ; 89 units of 15 um2 take Iref in weak inversion
@@ -97,6 +99,12 @@ XPD    pdiode isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20
 XPDC   isum   isum   pdiode vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 40x the W/L of XPD parks its drain 0.15 V below vdd
 XPM    pcopy  isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of XPD
 XPMC   nsum   isum   pcopy  vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XPDC
+
+* Io sourced to the transconductor's bias
+* Its ratio error scales Iin,dc at every code alike, which the trim absorbs,
+* so these copies keep m.
+XPG    pgate  isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of XPD
+XPGC   iop    isum   pgate  vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XPDC
 
 * ==============================================================================
 * Strong-inversion output mirror

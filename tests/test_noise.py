@@ -14,9 +14,9 @@ def plot(total, parts):
     """'print all' text of a noise2 plot with one flicker and one channel generator a device."""
     lines = [f"onoise_total = {total:.10e}"]
     for device, value in parts.items():
-        lines.append(f"onoise_total.m.xdut.{device}.{MODEL} = {value:.10e}")
-        lines.append(f"onoise_total.m.xdut.{device}.{MODEL}.1overf = {value * 0.6:.10e}")
-        lines.append(f"onoise_total.m.xdut.{device}.{MODEL}.id = {value * 0.8:.10e}")
+        lines.append(f"onoise_total.m.xdut.xmacro.{device}.{MODEL} = {value:.10e}")
+        lines.append(f"onoise_total.m.xdut.xmacro.{device}.{MODEL}.1overf = {value * 0.6:.10e}")
+        lines.append(f"onoise_total.m.xdut.xmacro.{device}.{MODEL}.id = {value * 0.8:.10e}")
     return "\n".join(lines) + "\n"
 
 

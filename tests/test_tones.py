@@ -94,3 +94,15 @@ def test_unrequested_code_is_refused():
 def test_passband_far_from_design_is_refused():
     with pytest.raises(trim.TrimError):
         trim.Record().accept(16, 16, (-7.0, -10.0), "tran1")
+
+
+def test_ratio_falling_with_code_is_refused():
+    with pytest.raises(trim.TrimError, match="does not rise"):
+        trim.search(lambda code: -3.01 - 0.12 * (code - 13.9))
+
+
+def test_unsettled_part_is_refused():
+    # The ratios that an oscillating macro gave at codes 16, 24, 20, 18 and 17
+    seen = {16: -3.15, 24: -1.45, 20: -1.50, 18: -2.88, 17: -1.22}
+    with pytest.raises(trim.TrimError, match="does not rise"):
+        trim.search(lambda code: seen.get(code, -3.0))
