@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/saptrel.toml
 TYPICAL := main trim att thd noise gain power loop local start
 
-.PHONY: all typical gmid headroom gain300 blocks test signoff check clean
+.PHONY: all typical gmid headroom gain300 blocks response test signoff check clean
 
 all: typical
 
@@ -21,9 +21,9 @@ typical: layout
 gmid:
 	$(PYTHON) scripts/gmid_sweep.py --out build/gmid
 
-# branch table at ss_cold, written into doc/headroom.rst
-headroom: gmid
-	$(PYTHON) scripts/headroom.py --tables build/gmid --doc doc/headroom.rst
+# saturation margin of every MOSFET at ss_cold, simulated, written into doc/headroom.rst
+headroom:
+	$(PYTHON) scripts/headroom.py --out build/headroom --doc doc/headroom.rst
 
 # mismatch of the DC gain over 300 seeds, outside CI
 gain300:
@@ -33,6 +33,10 @@ gain300:
 blocks:
 	@mkdir -p build
 	$(PYTHON) scripts/blocks.py > build/blocks.txt; status=$$?; cat build/blocks.txt; exit $$status
+
+# whole-macro response at the corners against the ideal Butterworth, outside CI (needs matplotlib)
+response:
+	$(PYTHON) scripts/response.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,7 @@
 
 .include ../spice/saptrel_core.spice
 
-.param io    = 303n
+.param io    = 314n
 .param iindc = io
 .param tone  = '0.25*iindc'
 

@@ -43,15 +43,18 @@ set strict_errorhandling
 
 * ramp run, every node from 0 V
 save v(xdut.xmacro.xptat.sr) v(vout)
-tran 20u 30m uic
+tran 20u 100m uic
 meas tran ramp_sr      find v(xdut.xmacro.xptat.sr) at=30m
 meas tran ramp_sr_25ms find v(xdut.xmacro.xptat.sr) at=25m
 
 * the whole macro settled after the ramp
-meas tran vout_early avg v(vout) from=24m to=25m
-meas tran vout_late  avg v(vout) from=29m to=30m
-meas tran vout_max   max v(vout) from=29m to=30m
-meas tran vout_min   min v(vout) from=29m to=30m
+* The bias filters of the DAC, the transconductor and the core settle in
+* turn, and at ss_cold vout comes within 1 mV of its final level about 75 ms
+* after the start of the ramp.
+meas tran vout_early avg v(vout) from=89m to=90m
+meas tran vout_late  avg v(vout) from=99m to=100m
+meas tran vout_max   max v(vout) from=99m to=100m
+meas tran vout_min   min v(vout) from=99m to=100m
 let macro_drift_mv = 1000*abs(vout_late - vout_early)
 let macro_ripple_mv = 1000*(vout_max - vout_min)
 let macro_offset_mv = 1000*(vout_late - 0.9)

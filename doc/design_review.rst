@@ -13,35 +13,35 @@ signoff/pending.
 ID    Severity  Failing case and fix                                        Test or run
 ====  ========  ==========================================================  ==================================================
 R1    serious   Binary search stops a whole step low. The search measures   tests/test_tones.py (target just below a code);
-                the next code and keeps the nearer ratio.                   fc_trim at every corner (open)
-R2    serious   Trim range off centre. Iref is set so that typical trims    main at tt trimmed at code 15; ss and ff passive
-                near code 14.                                               extremes outside CI (open)
+                the next code and keeps the nearer ratio.                   fc_trim at every corner
+R2    serious   Trim range off centre. Iref is set so that typical trims    trim at codes 15, 26 and 5; make blocks at the
+                near code 15.                                               crossings, doc/notes/corner-crossings.md
 R3    serious   Benches' trimmed state undefined. Every bench searches at   saptrel/benches.py; main_tt
                 27 C and 1.8 V of its process, holds the code, then
                 measures at its corner.
-R4    serious   Production trim never run as written. The trim bench runs   trim bench (fc_trim, open)
+R4    serious   Production trim never run as written. The trim bench runs   trim bench (fc_trim)
                 saptrel.trim with transient tones.
 R5    serious   Silent rerun failure. strict_errorhandling in every         tests/test_tones.py (repeated plot, unrequested
                 session, and the search refuses a repeated plot, an         code, passband far from design)
                 unrequested code and a far passband gain.
 R6    serious   Start-up ratio passes a dead reference. Reference from a    start bench (startup); planted fault
                 forced-live run, printed only when that run is live.        tests/faults/no_startup.patch
-R7    serious   Ix fold does not fit ss_cold. Sourced currents fold         doc/headroom.rst (make headroom); 12 of 40
-                through self-biased cascoded pfet mirrors.                  branches miss, the folds among them (open)
+R7    serious   Ix fold does not fit ss_cold. Sourced currents fold         doc/headroom.rst (make headroom, simulated);
+                through self-biased cascoded pfet mirrors.                  18 of 121 device rows miss (open)
 R8    serious   Gain-mismatch budget incomplete. Large loop units and       gain_sigma with 30 samples; make gain300 gives
-                copies, all loop devices at Vds = Vgs.                      0.307 dB over 300 samples (open)
+                copies, all loop devices at Vds = Vgs; larger pfet folds.   0.206 dB over 300 samples
 R9    serious   Per-copy DAC arrays cannot match. One weighted array, then  gain_sigma
                 fixed strong-inversion copies.
-R10   serious   Dynamic-range budget incomplete. C1 = C2 = 80 pF.           noise bench, contributors at ss_cold in
-                                                                            doc/notes/noise-contributors.md (dr open)
+R10   serious   Dynamic-range budget incomplete. C1 = C2 = 80 pF.           noise bench (dr), contributors at ss_cold in
+                                                                            doc/notes/noise-contributors.md
 R11   serious   Model blind to gate capacitance and slope.                  model_fc (open)
 R12   minor     Signed percentages fail lone maxima. Benches print          saptrel/benches.py
                 magnitudes.
 R13   minor     Model sweeps cannot show clipping.                          model (open)
 R14   minor     Supply current undercounted.                                power
 S1    serious   Core and transconductor feedback loops have no stability    the core's flipped follower oscillated in
-                bench, and .ac at rest hides an oscillation.                transient with a clean .ac; local_pm and
-                                                                            local_gm (open)
+                bench, and .ac at rest hides an oscillation.                transient with a clean .ac; bench local
+                                                                            (local_pm, local_gm)
 ====  ========  ==========================================================  ==================================================
 
 2 Review of the whole circuit and of the repairs
@@ -62,7 +62,8 @@ V2    serious   Transient figures came from an oscillating circuit. The     test
                 production search refuses a part whose ratio does not      ratios); waveforms of each transient bench at rest
                 rise with the code.
 V3    serious   The stopband came back up above the notch. The follower     scripts/response.py, doc/response.png (three
-                was recompensated against its real loop.                    corners against the ideal Butterworth)
+                was recompensated against its real loop, and the response   corners against the ideal Butterworth); -22.2
+                still rises to a floor above a notch near 25 kHz.           dB at 55 kHz (open)
 V4    serious   Trim span compressed to 1.72. Iin,dc now comes from the     fc against the code at three corners in
                 trimmed Io through a pfet copy in the DAC, so every         doc/notes/; fc_trim
                 current of the core scales with the code.
@@ -77,14 +78,17 @@ V7    minor     The core's loops are stacked, not alternating. Kept, with   doc/
 V8    minor     Housekeeping. bsim4v5.out removed and ignored, size         make blocks (scripts/blocks.py) at the corners and
                 reasons given, one banner style; block decks take the       the crossings
                 kit from PDK_ROOT and the sign-off's .spiceinit lines.
-V9    serious   Bias noise set the dynamic range. The core's bias fold and  noise bench, dr at every corner
-                the transconductor's bias take RC filters of 50 Hz or
-                below, with MIM capacitors.
+V9    serious   Bias noise set the dynamic range. The core's bias fold,     noise bench, dr at every corner
+                the transconductor's bias and the DAC's output legs take
+                RC filters of 50 Hz or below, with MIM or strong-inversion
+                nfet capacitors.
 H1    serious   Full scale moves with the code. R_D and Rf are 1.5 MOhm,    benches main, thd and noise take full scale from
                 and every bench takes full scale from the transconductance  the corner and code
                 at its corner and code.
-H2    serious   Fold resistors carry currents that scale with the code.     doc/headroom.rst (open)
-                Not mended; the branch table stands.
+H2    serious   Fold resistors carry currents that scale with the code.     doc/headroom.rst (make headroom, open)
+                Shortened to 0.08 V at Io(16), which restored the trim
+                range at ss; no length clears both ends of the fold
+                current at ss_cold.
 H3    serious   Local stability rows missed the worst operating points.     bench local: codes 0 and 31, rest, both extremes,
                 The bench local covers them.                                follower sink at 0.3 and 1.5 Iin,dc
 H4    serious   The output amplifier's loop bench loaded inn with 4 pF.     bench loop (loop_pm, loop_gm), opened in the macro

@@ -1,190 +1,307 @@
 Saptrel headroom at ss_cold
 ===========================
 
-1 Design
---------
+1 Scope
+-------
 
-The supply is lowest at ss_cold (ss transistors, 0 C, 1.62 V), where a pfet_01v8 needs close to 1 V of Vsg at the
-currents of this design. Every branch of every block must keep at least 100 mV to spare there, at its peak current,
-and a branch with less is a miss. Currents that are sourced into the core (Ix and every other) must be folded through
-a cascoded pfet source or a nullor-driven mirror, never through a pfet diode.
+The supply is lowest at ss_cold (ss transistors, res_high_po and MIM at their high corner, 0 C, 1.62 V), where a
+pfet_01v8 needs about 1 V of Vsg at the currents of this design. Every MOSFET that carries current must keep its
+drain at least 100 mV beyond saturation there, at its worst point of the signal, and a device with less is a miss.
 
-The figures below come from the gm/ID tables of the kit at ss_cold (``make gmid``), not from a simulation of the
-whole circuit. They describe the schematic netlists in spice/ as they stand.
+This document gives that margin for every MOSFET of the macro, taken from a simulation of the whole schematic
+(``make headroom``, scripts/headroom.py).
 
-2 Counting the spare
---------------------
+Simulated: the schematic netlists of spice/ (top subcircuit ``saptrel``) at ss_cold, at trim codes 31 and 0, with
+the input held at three DC levels, and at code 31 with a full-scale 8 kHz sine.
 
-A branch is a stack of devices from vdd to vss. Where a diode holds a node inside a stack (x, o and t of the core,
-the gate k, an input held at vin or vcm), the part below that node is counted as a branch of its own, across the
-voltage of that node.
+Not simulated: the other corners (ss_hot, ff_hot, ff_cold_low and the mixed ones), the codes between 0 and 31, the
+sine at code 0 and at frequencies other than 8 kHz, inputs beyond full scale, mismatch, the extracted core with its
+parasitics, power-up and code changes (the bias filters settle in about 20 ms after either), and supply ripple.
 
-Each device is entered with the voltage it needs, found in the ss_cold tables of ``scripts/gmid_sweep.py`` (nfet_01v8
-and pfet_01v8, W = 10 um, 0.9 V of Vds, body tied to source) at its own current per square, interpolated in log L
-between the swept lengths of 0.5 to 20 um. The rules are these.
+2 Simulation
+------------
 
-- A diode, and a loop device held at Vds = Vgs, needs its Vgs.
-- A current source or a cascode needs its saturation voltage, 4 U_T (94 mV at 0 C) in weak inversion and
-  2 / (gm/ID), which is the overdrive, above that.
-- A pfet source under one of the core's self-biased low-voltage cascodes sits at the Vsd that its fold sets, the
-  Vsg of the fold's input device plus the drop across the fold's resistor less the Vsg of the cascode. That figure
-  is entered, and never less than the saturation voltage. The transconductor's fold and output sources are
-  entered the same way, at the Vsg of xmpd less the Vsg of their cascode.
-- A self-cascode (a long device under a wide one on the same gate) needs the drain voltage at which the wide device
-  parks the long one, the difference of their Vgs.
-- A steering switch of the DAC needs its current times its on-resistance, taken as 1 / gm of the same device
-  saturated at its Vgs of about 1 V.
-- A resistor needs its drop, with res_high_po at its high corner, 370 Ohm a square, 1.4 % lower at 0 C.
-- A gate that is driven from outside the stack enters with a minus sign ("less" in the table), because the source
-  below it sits one Vgs lower than the gate.
+The deck instantiates ``saptrel`` (ports ``vdd vss vin vcm trim4 trim3 trim2 trim1 trim0 vout``) with ideal
+sources: vdd at 1.62 V, vcm at 0.9 V, each trim pin at vdd for a 1 or at 0 for a 0, vin driven directly, and 5 pF on
+vout. The kit is included through the ss_cold header of scripts/blocks.py, with the sign-off's .spiceinit settings
+(``ng_nomodcheck``, ``ngbehavior=hsa``, one thread), and every deck runs in ngspice in batch mode. The netlists are
+copied into the run folder (build/headroom/spice) before the first run, so that every point simulates the same
+circuit, and their digest is given under the table.
 
-The spare is the voltage across the branch less the sum of what it needs. A node that a diode holds is taken at
-the lowest current of its diode over a full-scale period, while the devices below it are taken at their peak, so
-such a row is a bound rather than one instant of the waveform.
+The simulated points are these.
 
-3 Currents
-----------
+==================  =========  ===========================================================================
+Point               Code       Input
+==================  =========  ===========================================================================
+vcm - FS            31 and 0   DC, 0.7 V
+vcm                 31 and 0   DC, 0.9 V
+vcm + FS            31 and 0   DC, 1.1 V
+sine                31         0.9 V + 0.2 V sin(2 pi 8 kHz t), from 2 ms to 2.25 ms, 0.5 us steps
+==================  =========  ===========================================================================
 
-The currents below are taken at trim code 31 and at full scale (modulation 0.5). Io is 1.35 of nominal, with a
-nominal Io of 210 nA, about 5 % above the 200 nA that the typical part trims to (the architecture's budgets). Iin,dc
-comes from the reference and does not follow the code in the present transconductor, so it is held at 200 nA. The
-last column of the table repeats the spare with Iin,dc taken from Io at code 31 (284 nA), as on the route where
-every current of the core follows the code.
+Full scale FS is 0.2 V, the design full scale. An input held at vcm - FS or vcm + FS sets the state currents of a
+full-scale tone at its low-frequency peaks. The sine at 8 kHz adds the capacitor currents near the corner
+frequency.
 
-===========================  =========================  ==========================================================
-Current                      Peak (trough)              Basis
-===========================  =========================  ==========================================================
-Io                           284 nA                     1.35 x 210 nA, code 31
-Iref                         210 nA                     nominal Io, the DAC's ratio of 120/89 at code 31
-Reference unit branches      100 nA                     ten 10 nA units, design value at 27 C
-Iin,dc                       200 nA                     two reference branches through the transconductor
-Ix                           3 Iin,dc (1 Iin,dc)        architecture, full scale
-Iout                         1.5 Iin,dc (0.5 Iin,dc)    full scale
-Iin - Iout + Ix              3.1 Iin,dc (0.88 Iin,dc)   swing of 2.24 times the input near 0.7 fc (estimate)
-M2, M3                       2 Io + 1.0 and 1.1 Iin,dc  capacitor currents at the core's peaks (estimate)
-Follower mn, ms              1.5 Iin,dc (0.34 Iin,dc)   Iout + IC1 (estimate)
-Transconductor fold, output  1.5 Iin,dc (0.5 Iin,dc)    bias Iin,dc / 2, tail 9/8 Iin,dc, input 1/8 Iin,dc
-Output amplifier driver      1.16 uA                    1 uA sink, 0.5 Iin,dc through Rf, 5 pF at 8 kHz (estimate)
-===========================  =========================  ==========================================================
+Each operating point is found by ngspice's own gmin stepping, without nodesets. A point that fails to converge, an
+``Error`` line in a log or a value that is missing stops the script with a non-zero exit and names the log.
 
-The input swings by 0.5 Iin,dc times the degeneration resistor (0.23 V with res_high_po at its high corner), and the
-output by 0.5 Iin,dc times Rf (0.22 V).
+The transient starts from its operating point (no ``.ic``, no ``uic``), so the bias filters start where they
+settle. Recording starts at 2 ms, 16 whole periods of the sine, and two periods are recorded. The last period is
+tabulated, and the first checks that the waveform repeats. Id, Vds and Vdsat of every device are saved at every
+step (``@m.<instance>[id]``, ``[vds]`` and ``[vdsat]`` of the BSIM4 model), so the sine is tabulated with the same
+Vdsat as the DC points. The check of this run follows.
 
-4 Branch table
+.. headroom check begin
+
+From the first recorded period to the second, the worst margin of any device changes by 0.00 mV, and the bias filter
+nodes pbf (xcore), bf (xgm), gf (xgm) stay within 0.03 mV of their operating point. vout swings from 0.753 to 1.060 V.
+
+.. headroom check end
+
+3 Counting the margin
+---------------------
+
+The margin of a device is ``|Vds| - |Vdsat|``, with the Vdsat of the BSIM4 model at that instant. Most devices of
+this macro run in weak or moderate inversion, where the model's Vdsat is 36 to 60 mV, so a margin of 100 mV asks
+for about 140 to 160 mV of Vds, six U_T and more at 0 C. A few (xmk of the core, the transconductor's 2/8 pfet
+loads, its pcas diode and its 40/8 fold sources) reach 60 mV to 0.28 V.
+
+A device is counted at the points where it carries more than 1 nA, and its worst margin is the least over those
+points, each step of the sine's last period being a point. Its Id, Vds and Vdsat are given at that worst point.
+
+Repeated instances that share drain, gate and source and differ in name only by an index (the units xp3_0, xp3_1
+and on of the reference, xmx1 and xmx2, xm2a and xm2b) are one row, named by the pattern that covers exactly them
+within their block (xp3_*, xmx*, xmpx[01]). N counts them, Id is that of one instance, and the row gives the worst
+of them.
+
+A point on the sine is named by the phase of the input, so 90 deg is its positive peak (vin at 1.1 V) and 270 deg
+its trough. A device whose margin moves by less than 1 mV over all seven points is given at "every point".
+Margins are rounded down to 0.1 mV, so that a miss never reads 100.0.
+
+4 Devices listed apart
+----------------------
+
+The devices below are switches, capacitors or deliberately in triode, and they are not counted. Each entry was
+checked against its netlist, and the script stops if an entry no longer matches a device.
+
+.. headroom apart begin
+
+===============  ==================================================  ==  =============================================================================================================================================
+Block            Devices                                             N   Reason
+===============  ==================================================  ==  =============================================================================================================================================
+saptrel_trimdac  xin?, xip?, xjn?, xjp?                              20  trim pin buffers, two inverters a pin; each device is off or a closed switch on its rail
+saptrel_trimdac  xb?s, xb?d                                          10  bit steering and dump switches, gate at vdd or 0, millivolts across when closed
+saptrel_trimdac  xo[1-8][0-3], xnd[0-3]                              36  series segments of the strong-inversion legs: four make one 3.5/68 device under its cascode, and the lower ones sit in triode by construction
+saptrel_trimdac  xcfilter*                                           10  MOS capacitor, drain and source joined (Vds = 0, no current)
+saptrel_gm       xmcasdrop                                           1   upper half of the 0.5/40 pcas diode (two 0.5/20 in series on one gate), in triode by design
+saptrel_gm       xccomp_a*, xccomp_b*, xccomp_c*, xcfilter_replica*  26  MOS capacitor, drain and source joined (Vds = 0, no current)
+===============  ==================================================  ==  =============================================================================================================================================
+
+Without current at every point: xs1 (saptrel_ptat), xs2 (saptrel_ptat).
+
+.. headroom apart end
+
+xs1 and xs2 are the reference's start-up branch, which injects into vn only while vstart is low and carries no
+current once the loop runs.
+
+5 Margin table
 --------------
 
-The table is generated by scripts/headroom.py (``make headroom``), which rewrites everything between the two markers
-below. Labels are the instance names of the netlists, and the sizes and currents behind each figure are in the
-script. "Across" is 1.62 V for a stack from vdd, or the voltage of the node that holds the top of the stack. The
-trim pin inverters and the reference's start-up branch carry no static current and are left out. The
-transconductor's side b and its DC replica are the mirror image of side a, whose input swings, and only the
-replica's output is listed.
+The table lists every counted device by block, in netlist order. The rows marked miss keep less than 100 mV. The
+margin of every device at every point is written to build/headroom/margins.csv by the same run.
 
 .. headroom table begin
 
-===============  ==========================  =========================================================================  =======  ====================  ==========  ======  ==========================
-Block            Branch                      Needed in series (V)                                                       Sum (V)  Across (V)            Spare (mV)  Status  Spare, Iin,dc from Io (mV)
-===============  ==========================  =========================================================================  =======  ====================  ==========  ======  ==========================
-saptrel_ptat     diode side                  xp1 0.212, xp1c 0.094, xk1 0.455, xm1 0.442                                1.202    1.62                  418         met     418
-saptrel_ptat     degenerated side            xp2 1.009, xk2 0.094, a2 at vn 0.442                                       1.545    1.62                  75          miss    75
-saptrel_ptat     iref into the DAC           xp3 0.208, xp3c 0.094, xru 0.459                                           0.761    1.62                  859         met     859
-saptrel_ptat     ibias_gm into xmb           xp4 0.212, xp4c 0.094, xmb 0.531                                           0.837    1.62                  783         met     765
-saptrel_ptat     ibias_tia into xmbias       xp5 0.212, xp5c 0.094, xmbias 0.571                                        0.877    1.62                  743         met     743
-saptrel_trimdac  bit 4 into isum             xpd 1.028, xb4s 0.000, xb4k 0.094, xb4u 0.085                              1.207    1.62                  413         met     413
-saptrel_trimdac  turn-around into nsum       xpm 0.216, xpmc 0.094, xnd0-3 0.759                                        1.069    1.62                  551         met     551
-saptrel_core     bias fold input             xmpb0 1.025, xrb 0.264, xo*c 0.094, xo*0-3 0.233                           1.616    1.62                  4           miss    4
-saptrel_core     bias fold into h2           xmpb1 0.365, xmpbc1 0.106, xmd2 0.414, xmo1 0.438, xmx1-2 0.440            1.764    1.62                  -144        miss    -156
-saptrel_core     bias fold into h3           xmpb2-3 0.365, xmpbc2-3 0.106, xmd3a-b 0.414, xmo2a-b 0.438, xm5a-b 0.442  1.765    1.62                  -145        miss    -157
-saptrel_core     bias fold into k            xmpb4 0.365, xmpbc4 0.106, xmk 0.671                                       1.142    1.62                  478         met     478
-saptrel_core     Ix fold input               xmpx0-1 1.028, xrx 0.279, xmcx1-2 0.094, xmx1-2 0.440                      1.842    1.62                  -222        miss    -370
-saptrel_core     Ix fold into t              xmpx2-3 0.381, xmpxc2-3 0.106, xm5a-b 0.442                                0.928    1.62                  692         met     562
-saptrel_core     Iout fold input             xmpo0 1.028, xro 0.279, xmco 0.094, co at x 0.440                          1.842    1.62                  -222        miss    -370
-saptrel_core     Iout fold into o            xmpo2 0.381, xmpoc2 0.106, xmout 0.440                                     0.927    1.62                  693         met     563
-saptrel_core     Iout fold into dn           xmpo1 0.381, xmpoc1 0.106, xms 0.496                                       0.982    1.62                  638         met     507
-saptrel_core     M2 stack                    xmc2a-b 0.094, xm2a-b 0.449, xmout 0.440                                   0.984    1.62                  636         met     620
-saptrel_core     M3 stack                    xmc3a-b 0.094, xm3a-b 0.450, xmx1-2 0.440                                  0.985    1.62                  635         met     618
-saptrel_core     io1 to io3 under x          xo*c 0.094, xo*0-3 0.233                                                   0.327    x 0.401               74          miss    87
-saptrel_core     io4, io5 under o            xo*c 0.094, xo*0-3 0.233                                                   0.327    o 0.401               74          miss    87
-saptrel_core     io6, io7 under t            xo*c 0.094, xo*0-3 0.233                                                   0.327    t 0.397               70          miss    82
-saptrel_core     Iout copy out of t          xmcq2 0.094, cq2 at x 0.440                                                0.535    t 0.397               -138        miss    -138
-saptrel_core     output copy into inn        xmcq1 0.094, cq1 at x 0.440                                                0.535    vcm 0.900             365         met     353
-saptrel_core     follower sink copy under o  xmcs 0.094, k 0.671, less xmn -0.388                                       0.377    o 0.401               25          miss    49
-saptrel_core     follower sink under k       xmn 0.440, xms 0.094                                                       0.535    k 0.671               136         met     123
-saptrel_core     follower drain              k 0.671, xmn 0.094                                                         0.765    dn 0.441 + xmn 0.388  64          miss    89
-saptrel_gm       pbias                       xmpb 1.095, xmbp 0.094                                                     1.189    1.62                  431         met     412
-saptrel_gm       pcas                        xmpd 1.321, xmbc 0.094                                                     1.415    1.62                  205         met     158
-saptrel_gm       xm1a at the input peak      xmfa 1.067, less xmla -0.521, xm1a 0.094, vin 1.131, less xm1a -0.442      1.330    1.62                  290         met     201
-saptrel_gm       tail at the input trough    xm1a 0.442, xmta 0.094                                                     0.536    vin 0.669             133         met     24
-saptrel_gm       xmia at the fold trough     xmla 0.521, xmia 0.108                                                     0.629    xmfa 1.009            380         met     382
-saptrel_gm       follower a                  xmfa 1.067, xmsa 0.094                                                     1.161    1.62                  459         met     440
-saptrel_gm       fold a into sa              xmfa 0.320, xmka 0.107, vin 1.131, less xm1a -0.442                        1.116    1.62                  504         met     393
-saptrel_gm       output a into t             xmoa 0.320, xmqa 0.107, xm5a-b 0.442                                       0.868    1.62                  752         met     711
-saptrel_gm       replica into inn            xmoc 0.342, xmqc 0.107, vcm 0.900                                          1.349    1.62                  271         met     244
-saptrel_tia      first stage, inn side       xmload1 1.000, xminn 0.094, vcm 0.900, less xminn -0.516                   1.478    1.62                  142         met     142
-saptrel_tia      first stage, vcm side       xmdrive 1.036, xmvcm 0.094, vcm 0.900, less xmvcm -0.516                   1.515    1.62                  105         met     102
-saptrel_tia      tail                        xminn 0.516, xmtail1-2 0.094                                               0.610    vcm 0.900             290         met     290
-saptrel_tia      output at its peak          xmdrive 0.107, vout 1.124                                                  1.231    1.62                  389         met     295
-saptrel_tia      output at its trough        xmsink1-5 0.094                                                            0.094    vout 0.676            582         met     488
-===============  ==========================  =========================================================================  =======  ====================  ==========  ======  ==========================
+===============  ==============  ==  =======  ========  ==========  ===========  ========================  ======
+Block            Device          N   Id (nA)  Vds (mV)  Vdsat (mV)  Margin (mV)  Worst at                  Status
+===============  ==============  ==  =======  ========  ==========  ===========  ========================  ======
+saptrel_ptat     xm1             1   82.1     436       36          399.9        every point               met
+saptrel_ptat     xk1             1   82.1     450       38          411.8        every point               met
+saptrel_ptat     xm2_*           8   10.3     362       36          325.7        every point               met
+saptrel_ptat     xk2             1   82.1     204       38          165.7        every point               met
+saptrel_ptat     xp1_*           10  8.2      149       43          106.0        every point               met
+saptrel_ptat     xp1c_*          10  8.2      585       40          545.1        every point               met
+saptrel_ptat     xp2_*           10  8.2      150       43          106.5        every point               met
+saptrel_ptat     xp2c_*          10  8.2      832       40          792.8        every point               met
+saptrel_ptat     xp3_*           31  8.2      150       43          106.7        every point               met
+saptrel_ptat     xp3c_*          31  8.2      987       40          946.9        every point               met
+saptrel_ptat     xp5_*           10  8.2      150       43          106.5        every point               met
+saptrel_ptat     xp5c_*          10  8.2      894       40          854.1        every point               met
+saptrel_trimdac  xru             1   254.5    79        37          41.4         every point               miss
+saptrel_trimdac  xrk             1   254.6    405       37          367.8        every point               met
+saptrel_trimdac  xfu             1   166.0    79        37          42.1         every point               miss
+saptrel_trimdac  xfk             1   166.0    519       37          481.7        code 31, sine at 226 deg  met
+saptrel_trimdac  xb4u            1   91.6     79        37          42.1         code 31, sine at 298 deg  miss
+saptrel_trimdac  xb4k            1   91.6     518       37          481.1        code 31, sine at 226 deg  met
+saptrel_trimdac  xb3u            1   45.8     79        37          42.1         code 31, sine at 298 deg  miss
+saptrel_trimdac  xb3k            1   45.8     519       37          481.4        code 31, sine at 226 deg  met
+saptrel_trimdac  xb2u            1   22.9     79        37          42.1         code 31, sine at 298 deg  miss
+saptrel_trimdac  xb2k            1   22.9     519       37          481.5        code 31, sine at 226 deg  met
+saptrel_trimdac  xb1u            1   11.4     79        37          42.1         code 31, sine at 298 deg  miss
+saptrel_trimdac  xb1k            1   11.4     519       37          481.6        code 31, sine at 226 deg  met
+saptrel_trimdac  xb0u            1   5.7      79        37          42.1         code 31, sine at 298 deg  miss
+saptrel_trimdac  xb0k            1   5.7      519       37          481.7        code 31, sine at 226 deg  met
+saptrel_trimdac  xpd             1   166.1    150       43          106.5        code 0, vcm + FS          met
+saptrel_trimdac  xpdc            1   166.1    833       40          793.3        code 0, vcm - FS          met
+saptrel_trimdac  xpm             1   166.1    150       43          106.4        every point               met
+saptrel_trimdac  xpmc            1   343.5    660       40          619.9        code 31, sine at 180 deg  met
+saptrel_trimdac  xpg             1   166.1    150       43          106.7        code 0, vcm + FS          met
+saptrel_trimdac  xpgc            1   343.5    897       40          857.2        code 31, sine at 134 deg  met
+saptrel_trimdac  xndc            1   166.1    551       40          510.6        code 0, vcm - FS          met
+saptrel_trimdac  xo1c            1   165.9    197       40          156.5        code 0, vcm - FS          met
+saptrel_trimdac  xo2c            1   165.9    197       40          156.5        code 0, vcm - FS          met
+saptrel_trimdac  xo3c            1   165.9    197       40          156.5        code 0, vcm - FS          met
+saptrel_trimdac  xo4c            1   165.9    197       40          156.6        code 0, vcm - FS          met
+saptrel_trimdac  xo5c            1   165.9    197       40          156.6        code 0, vcm - FS          met
+saptrel_trimdac  xo6c            1   165.9    197       40          156.5        code 0, vcm - FS          met
+saptrel_trimdac  xo7c            1   165.9    197       40          156.5        code 0, vcm - FS          met
+saptrel_trimdac  xo8c            1   343.2    265       43          222.1        code 31, sine at 183 deg  met
+saptrel_gm       xmbias*         8   20.8     536       43          493.1        code 0, vcm - FS          met
+saptrel_gm       xmpbias*        2   42.9     533       50          482.6        code 31, sine at 90 deg   met
+saptrel_gm       xmpdiode*       2   20.8     1046      61          985.4        code 0, vcm - FS          met
+saptrel_gm       xmcasbias*      2   41.7     209       50          158.6        code 31, sine at 107 deg  met
+saptrel_gm       xmcasdiode      1   40.8     1188      199         988.3        code 0, vcm - FS          met
+saptrel_gm       xminput_a       1   20.7     517       37          480.7        code 0, vcm + FS          met
+saptrel_gm       xmload_a        1   20.7     319       61          258.4        code 0, vcm - FS          met
+saptrel_gm       xmfollower_a    1   83.9     970       43          927.4        code 0, vcm - FS          met
+saptrel_gm       xmsink_a*       4   42.8     523       50          472.6        code 31, vcm + FS         met
+saptrel_gm       xmtail_a*       9   41.8     239       50          188.7        code 31, vcm - FS         met
+saptrel_gm       xmfold_a        1   287.5    215       53          162.1        code 0, vcm + FS          met
+saptrel_gm       xmcascode_a     1   465.5    676       56          620.3        code 31, vcm + FS         met
+saptrel_gm       xmout_a         1   287.5    216       53          162.5        code 0, vcm + FS          met
+saptrel_gm       xmoutcascode_a  1   349.8    849       53          796.0        code 31, sine at 183 deg  met
+saptrel_gm       xminput_b       1   20.7     717       37          680.0        code 0, vcm - FS          met
+saptrel_gm       xmload_b        1   20.7     324       61          263.5        code 0, vcm + FS          met
+saptrel_gm       xmfollower_b    1   83.8     974       43          931.7        code 0, vcm + FS          met
+saptrel_gm       xmsink_b*       4   42.8     524       50          473.3        code 31, vcm - FS         met
+saptrel_gm       xmtail_b*       9   42.5     430       50          379.8        code 31, sine at 169 deg  met
+saptrel_gm       xmfold_b        1   284.3    216       53          163.1        code 0, vcm - FS          met
+saptrel_gm       xmcascode_b     1   237.7    840       49          790.8        code 31, sine at 71 deg   met
+saptrel_gm       xminput_c       1   20.7     703       37          666.1        code 0, vcm - FS          met
+saptrel_gm       xmload_c        1   20.7     454       61          393.1        code 0, vcm + FS          met
+saptrel_gm       xmfollower_c    1   20.8     1043      41          1002.0       code 0, vcm - FS          met
+saptrel_gm       xmsink_c1       1   42.9     540       50          489.3        code 31, sine at 91 deg   met
+saptrel_gm       xmtail_c*       9   42.5     437       50          386.8        code 31, sine at 67 deg   met
+saptrel_gm       xmfold_c        1   164.9    239       47          192.2        code 0, vcm - FS          met
+saptrel_gm       xmcascode_c     1   340.2    861       52          808.8        code 31, sine at 134 deg  met
+saptrel_gm       xmout_c         1   164.9    238       47          191.2        code 0, vcm - FS          met
+saptrel_gm       xmoutcascode_c  1   340.0    396       52          343.6        code 31, sine at 258 deg  met
+saptrel_core     xmx*            2   285.9    418       36          381.9        code 0, vcm + FS          met
+saptrel_core     xmout           1   286.0    418       36          381.3        code 0, vcm + FS          met
+saptrel_core     xmo1            1   165.9    421       36          384.4        code 0, vcm + FS          met
+saptrel_core     xmd2            1   165.9    396       36          360.2        code 0, vcm + FS          met
+saptrel_core     xm2*            2   165.9    423       36          386.4        code 0, vcm + FS          met
+saptrel_core     xmc2*           2   343.2    714       36          678.2        code 31, vcm + FS         met
+saptrel_core     xm5*            2   43.0     374       36          337.6        code 0, vcm - FS          met
+saptrel_core     xmo2*           2   165.9    421       36          384.4        code 0, vcm + FS          met
+saptrel_core     xmd3*           2   165.9    396       36          360.2        code 0, vcm + FS          met
+saptrel_core     xm3*            2   166.0    423       36          386.4        code 0, vcm + FS          met
+saptrel_core     xmc3*           2   343.2    714       36          678.2        code 31, vcm + FS         met
+saptrel_core     xmcx*           2   462.4    37        37          -0.1         code 31, vcm + FS         miss
+saptrel_core     xmco            1   461.2    17        38          -20.4        code 31, vcm + FS         miss
+saptrel_core     xmq1            1   286.1    421       36          384.4        code 0, vcm + FS          met
+saptrel_core     xmcq1           1   342.1    445       37          408.4        code 31, sine at 84 deg   met
+saptrel_core     xmq2            1   43.1     368       36          331.6        code 0, vcm - FS          met
+saptrel_core     xmcq2           1   43.1     6         36          -30.2        code 0, vcm - FS          miss
+saptrel_core     xmn             1   43.5     212       36          175.8        code 0, vcm - FS          met
+saptrel_core     xms             1   286.0    139       38          101.4        code 0, vcm + FS          met
+saptrel_core     xmsc            1   285.9    139       38          101.1        code 0, vcm + FS          met
+saptrel_core     xmcs            1   43.4     169       36          133.3        code 0, vcm - FS          met
+saptrel_core     xmk             1   166.0    580       55          525.0        code 0, vcm - FS          met
+saptrel_core     xmpb0           1   166.0    153       42          110.6        code 0, vcm - FS          met
+saptrel_core     xmpbc0          1   343.2    845       42          802.9        code 31, sine at 189 deg  met
+saptrel_core     xmpb1           1   165.9    151       42          108.6        code 0, vcm + FS          met
+saptrel_core     xmpbc1          1   343.0    97        42          54.8         code 31, vcm + FS         miss
+saptrel_core     xmpb2           1   165.9    151       42          108.6        code 0, vcm + FS          met
+saptrel_core     xmpbc2          1   343.0    96        42          54.0         code 31, sine at 114 deg  miss
+saptrel_core     xmpb3           1   165.9    151       42          108.6        code 0, vcm + FS          met
+saptrel_core     xmpbc3          1   343.0    96        42          54.0         code 31, sine at 114 deg  miss
+saptrel_core     xmpb4           1   166.0    153       42          110.7        code 0, vcm + FS          met
+saptrel_core     xmpbc4          1   343.2    807       42          764.5        code 31, sine at 273 deg  met
+saptrel_core     xmpo0           1   43.4     107       39          68.5         code 0, vcm - FS          miss
+saptrel_core     xmpoc0          1   43.4     823       39          784.0        code 0, vcm - FS          met
+saptrel_core     xmpo1           1   43.5     108       39          69.0         code 0, vcm - FS          miss
+saptrel_core     xmpoc1          1   461.2    890       43          846.4        code 31, vcm + FS         met
+saptrel_core     xmpo2           1   43.5     108       39          69.1         code 0, vcm - FS          miss
+saptrel_core     xmpoc2          1   461.2    936       43          892.3        code 31, vcm + FS         met
+saptrel_core     xmpx[01]        2   43.4     73        38          34.9         code 0, vcm - FS          miss
+saptrel_core     xmpxc[01]       2   43.4     823       39          783.9        code 0, vcm - FS          met
+saptrel_core     xmpx[23]        2   43.5     73        38          35.5         code 0, vcm - FS          miss
+saptrel_core     xmpxc[23]       2   462.4    971       43          927.5        code 31, vcm + FS         met
+saptrel_tia      xmbias          1   82.1     576       51          525.5        every point               met
+saptrel_tia      xmtail*         2   79.7     315       51          263.7        code 31, sine at 94 deg   met
+saptrel_tia      xmsink*         5   196.9    694       52          642.6        code 31, vcm - FS         met
+saptrel_tia      xminn           1   83.7     312       42          270.4        code 31, sine at 260 deg  met
+saptrel_tia      xmvcm           1   79.8     264       42          222.8        code 31, vcm + FS         met
+saptrel_tia      xmload1         1   75.9     985       43          941.6        code 31, sine at 94 deg   met
+saptrel_tia      xmload2         1   79.7     1023      43          979.7        code 31, vcm - FS         met
+saptrel_tia      xmdrive         1   1146.8   516       57          459.3        code 31, vcm + FS         met
+===============  ==============  ==  =======  ========  ==========  ===========  ========================  ======
+
+405 MOSFETs: 300 counted in 121 rows, 103 listed apart, 2 without current at every point. 18 of the 121 rows are under
+100 mV. Netlists of spice/ at the run, digest 3ebb093c987d.
 
 .. headroom table end
 
-5 Misses
+6 Misses
 --------
 
-Twelve of the 40 branches keep less than 100 mV at ss_cold. No circuit is changed here, and every miss stays open
-until the circuit is changed.
+The margin of every miss at each point is given below, in mV (c31 and c0 are the codes, sine the least over the
+last period).
 
-- The inputs of the core's Ix and Iout folds need 1.842 V against 1.62 V (-222 mV, and -370 mV when Iin,dc follows
-  Io). Each fold's input still holds a full pfet Vsg (1.03 V) and the drop of its resistor (0.28 V) over the nfet
-  stack, which is the pfet-diode case of the architecture's rule. The cascodes xmcx1, xmcx2 and xmco leave
-  saturation at the positive peak.
-- The bias fold into h2 and into h3 of the core needs 1.764 and 1.765 V (-144 and -145 mV). The fold's resistor sets
-  the Vsd of xmpb1 to xmpb3 at 0.365 V, and three nfet Vgs sit below the cascodes xmpbc1 to xmpbc3, which then run in
-  triode at every input.
-- The Iout copy out of t (xmcq2, xmq2) is short by 138 mV. Its cascode's source lands on x, and t sits at the same
-  current density as x, so xmcq2 has no Vds to spare even at rest.
-- The input of the bias fold keeps 4 mV. xmpb0 (1.03 V) and the drop across xrb (0.26 V) leave the DAC's leg io8
-  only what it needs.
-- The follower sink copy under o keeps 25 mV, and the follower's drain (xmn) 64 mV.
-- The DAC's legs under x, o and t keep 74, 74 and 70 mV. Each leg parks its long device at 0.23 V under its cascode,
-  which leaves less than 100 mV above saturation at the lowest current of the loop device that holds the node.
-- The degenerated side of the reference keeps 75 mV, a pfet Vsg of 1.01 V over xk2 and the Vgs of xm1.
+.. headroom misses begin
 
-When Iin,dc follows Io, the transconductor's tail at the input trough falls to 24 mV as well, because the full-scale
-input grows with Iin,dc. The first stage of the output amplifier keeps 102 to 105 mV on either route.
+===============  ========  =======  =======  =======  ======  ======  ======  ========
+Block            Device    c31 -FS  c31 vcm  c31 +FS  c0 -FS  c0 vcm  c0 +FS  c31 sine
+===============  ========  =======  =======  =======  ======  ======  ======  ========
+saptrel_trimdac  xru       41.4     41.4     41.4     41.4    41.4    41.4    41.4
+saptrel_trimdac  xfu       42.1     42.1     42.1     42.3    42.3    42.3    42.1
+saptrel_trimdac  xb4u      42.1     42.1     42.1     43.5    43.5    43.5    42.1
+saptrel_trimdac  xb3u      42.1     42.1     42.1     43.6    43.6    43.6    42.1
+saptrel_trimdac  xb2u      42.1     42.1     42.1     43.7    43.7    43.7    42.1
+saptrel_trimdac  xb1u      42.1     42.1     42.1     43.8    43.8    43.8    42.1
+saptrel_trimdac  xb0u      42.1     42.1     42.1     43.9    43.9    43.9    42.1
+saptrel_core     xmcx*     101.1    44.0     -0.1     256.7   154.2   92.8    2.8
+saptrel_core     xmco      65.6     11.1     -20.4    222.4   118.5   57.5    -16.1
+saptrel_core     xmcq2     -23.3    -16.9    -11.3    -30.2   -16.5   -5.7    -21.9
+saptrel_core     xmpbc1    81.8     65.7     54.8     237.8   191.1   171.6   55.5
+saptrel_core     xmpbc2    81.8     65.7     54.8     237.8   191.1   171.6   54.0
+saptrel_core     xmpbc3    81.8     65.7     54.8     237.8   191.1   171.6   54.0
+saptrel_core     xmpo0     115.8    145.7    175.1    68.5    103.5   132.7   124.2
+saptrel_core     xmpo1     116.0    145.9    175.2    69.0    103.8   132.9   124.5
+saptrel_core     xmpo2     116.1    146.0    175.3    69.1    103.9   133.0   124.6
+saptrel_core     xmpx[01]  83.4     115.1    146.1    34.9    70.3    101.3   87.5
+saptrel_core     xmpx[23]  83.8     115.5    146.4    35.5    70.8    101.7   87.9
+===============  ========  =======  =======  =======  ======  ======  ======  ========
 
-6 Comparison with an operating point
--------------------------------------
+.. headroom misses end
 
-A probe operating point of the whole macro was run once by hand, outside the sign-off, with ngspice in batch mode
-and the sign-off's .spiceinit settings, on the schematic netlists (ss models with high resistors and capacitors,
-0 C, 1.62 V, code 31 through 1 kOhm, 5 pF on vout, vin held through 1 kOhm at vcm - 0.2 V, vcm and vcm + 0.2 V).
-Held at a DC input, the core carries Ix = 2 Iin and no capacitor current, so the positive input reaches the Ix peak of
-3 Iin,dc but not the dynamic peaks of the table. That run carried Io = 310 nA and Iin,dc = 163 nA, since the reference
-gives about 82 nA a branch at ss_cold (its current follows U_T / R) and the reference's 28 iref units set a nominal
-Io near 280 nA rather than 210 nA. The Io rows of the table are therefore about 8 % light in current, and the Iin,dc
-rows about 20 % heavy.
+The misses fall in six groups. The node voltages quoted below are taken from the Vds of the devices in the same
+run.
 
-The devices that the table finds short are compared below with their drain voltages in that run.
+- The unit sources of the trim DAC (xru, xfu, xb0u to xb4u) keep 41.4 to 43.9 mV at every point, with 79 mV of Vds
+  against a Vdsat of 37 mV. Each unit is parked by its 33 times wider cascode on the same gate (xrk, xfk, xb0k to
+  xb4k) at about U_T ln(34), 83 mV at 0 C, so that the reference diode and every cell of the array see the same
+  drain voltage. This is the design of the array, and the margin moves by less than 2 mV with the input and the
+  code.
+- The core's nfet cascodes xmcx1, xmcx2 and xmco fall to -0.1 and -20.4 mV at code 31 and vcm + FS, and to 2.8 and
+  -16.1 mV on the sine. At rest at code 31 they keep 44.0 and 11.1 mV. Their drains dx and dout sit below vdd by the
+  Vsd of the fold's input device, the Vsd of its cascode and the drop of XRX or XRO, all of which grow with Ix and
+  Iout, while their sources cx and co stay at the Vgs of the state devices.
+- xmcq2 is short at every point, from -5.7 to -30.2 mV. Its source is held at the drain level of mout through g2,
+  and its drain is the node t, which xm5a and xm5b hold at the same current density, so its Vds stays small. This is
+  the known case of the core.
+- The pfet cascodes of the bias fold into h2 and h3 (xmpbc1 to xmpbc3) keep 54.0 to 54.8 mV at code 31 and
+  vcm + FS and on the sine, 65.7 mV at rest, and 171.6 mV or more at code 0. Their drains sit two nfet Vgs above x
+  (xmd2 on xmo1) and t (xmd3a, xmd3b on xmo2a, xmo2b), which rise with the state currents, under gates held at iob.
+- The fold sources xmpo0 to xmpo2 keep 68.5 to 69.1 mV, and xmpx0 to xmpx3 34.9 to 35.5 mV, at code 0 and vcm - FS,
+  where each carries 43 nA. At rest at code 0 they keep 103.5 and 70.3 mV, and at code 31 115.8 and 83.4 mV or
+  more. Their Vsd is the drop of the fold's resistor plus the Vsg of the input device less the Vsg of its 40/1
+  cascode. The drop is least at the lowest Io and at the trough of the fold current, and the Ix fold's 80/4 devices
+  have less Vsg above their cascode than the 40/4 devices of the Iout fold.
 
-========================  ==============  ============================================  =============================
-Branch                    Spare in table  Device, Vds at vcm - 0.2 V, vcm, vcm + 0.2 V  Reading
-========================  ==============  ============================================  =============================
-Ix fold input             -222 mV         xmcx1, 154, 37, 4 mV                          under 4 U_T from rest upwards
-Iout fold input           -222 mV         xmco, 154, 37, 4 mV                           under 4 U_T from rest upwards
-Bias fold into h2, h3     -144, -145 mV   xmpbc1 to xmpbc3, 19, 12, 9 mV                triode at every input
-Iout copy out of t        -138 mV         xmcq2, 6, 12, 17 mV                           triode at every input
-Bias fold input           4 mV            xo8c, 94 mV at every input                    at the edge
-Follower sink copy        25 mV           xmcs, 81, 136, 164 mV                         under 4 U_T at the trough
-io1 to io7 under x, o, t  70 to 74 mV     xo1c, xo4c, xo6c, 183, 211, 226 mV            saturated, 89 mV to spare
-Reference, degenerated    75 mV           xk2, 204 mV at 82 nA                          saturated, 110 mV to spare
-========================  ==============  ============================================  =============================
-
-The run agrees with the table on every miss, within about 40 mV where the device stays saturated. The table's Vgs
-is that of a device with its body tied to its source, so it reads low for the devices whose body sits at vss and
-whose source is raised: the output amplifier's input pair (0.58 V in the run, 0.52 V in the table), the
-transconductor's followers xmla to xmlc (0.63 to 0.65 V against 0.52 V) and the cascodes of the DAC (0.58 V against
-0.53 V). The narrow xmpd (0.5/20) is entered from the 10 um wide table, which gives 1.32 V at 50 nA, against 1.27 V
-at 40 nA in the run. The 4 x 3.5/17 legs of the DAC are entered as one device at the table's longest length of
-20 um, which reads 0.76 V against 0.79 V in the run.
+Each group of the core comes from the self-biased folds, whose resistor drop scales with the fold current over a
+range of about ten from code 0 at vcm - FS to code 31 at vcm + FS. A longer resistor moves margin from the nfet
+cascodes to the fold sources, and a shorter one the other way, so no length clears both at ss_cold. A fold whose
+cascode gate comes from a fixed bias branch, or a nullor-driven fold, would.

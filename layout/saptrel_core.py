@@ -55,19 +55,19 @@ mco        n     dout   g2    co      co     150  3
 mcq1       n     iout   g2    cq1     cq1    150  3
 mcq2       n     iin    g2    cq2     cq2    150  3
 mn         n     dn     k     n       n      150  3
-ms         n     n      dg    vss     vss    40   4
-msc        n     cs     dg    vss     vss    40   4
+ms         n     n      dg    vss     vss    40   2
+msc        n     cs     dg    vss     vss    40   2
 mcs        n     ioo    k     cs      cs     150  3
 mk         n     k      k     vss     vss    4    6
-mpb0       p     pb0    pbg   vdd     vdd    40   4
+mpb0       p     pb0    pbg   vdd     vdd    80   8
 mpbc0      p     pbg    iob   pb0     pb0    40   1
-mpb1       p     pb1    pbf   vdd     vdd    40   4
+mpb1       p     pb1    pbf   vdd     vdd    80   8
 mpbc1      p     h2     iob   pb1     pb1    40   1
-mpb2       p     pb2    pbf   vdd     vdd    40   4
+mpb2       p     pb2    pbf   vdd     vdd    80   8
 mpbc2      p     h3     iob   pb2     pb2    40   1
-mpb3       p     pb3    pbf   vdd     vdd    40   4
+mpb3       p     pb3    pbf   vdd     vdd    80   8
 mpbc3      p     h3     iob   pb3     pb3    40   1
-mpb4       p     pb4    pbf   vdd     vdd    40   4
+mpb4       p     pb4    pbf   vdd     vdd    80   8
 mpbc4      p     k      iob   pb4     pb4    40   1
 mpo0       p     po0    pog   vdd     vdd    40   4
 mpoc0      p     pog    dout  po0     po0    40   1
@@ -75,22 +75,22 @@ mpo1       p     po1    pog   vdd     vdd    40   4
 mpoc1      p     dn     dout  po1     po1    40   1
 mpo2       p     po2    pog   vdd     vdd    40   4
 mpoc2      p     ioo    dout  po2     po2    40   1
-mpx0       p     px0    pxg   vdd     vdd    40   4
+mpx0       p     px0    pxg   vdd     vdd    80   4
 mpxc0      p     pxg    dx    px0     px0    40   1
-mpx1       p     px0    pxg   vdd     vdd    40   4
+mpx1       p     px0    pxg   vdd     vdd    80   4
 mpxc1      p     pxg    dx    px0     px0    40   1
-mpx2       p     px2    pxg   vdd     vdd    40   4
+mpx2       p     px2    pxg   vdd     vdd    80   4
 mpxc2      p     iin    dx    px2     px2    40   1
-mpx3       p     px2    pxg   vdd     vdd    40   4
+mpx3       p     px2    pxg   vdd     vdd    80   4
 mpxc3      p     iin    dx    px2     px2    40   1
 """
 
 # name     first  second  width  length  segment  (res_high_po)
 RESISTORS = """
-rb         pbg    iob     0.69   1760    40
-ro         pog    dout    0.69   1760    40
-rx         pxg    dx      0.69   880     40
-rf         fz     vss     0.69   300     25
+rb         pbg    iob     0.69   520     26
+ro         pog    dout    0.69   520     26
+rx         pxg    dx      0.69   260     26
+rf         fz     vss     0.69   200     25
 rbf        pbg    pbf     0.35   72000   300
 """
 
@@ -99,7 +99,7 @@ CAPACITORS = """
 c1           iox   n       44
 c2           iox   ioo     44
 cf           dn    fz      11
-ck           k     vss     11
+ck           k     vss     22
 cb           pbf   vdd     32
 """
 
@@ -117,12 +117,12 @@ LOOP_ROW = ["mx1", "m5a", "mq1", "mout", "m5b", "mx2", "mq2"] * 3
 
 # block       well     cells: (finger width, body, pairs), or resistor and capacitor names
 BLOCKS = [
-    ("bias",   "nwell", [(10, "vdd", "mpb4 mpb3 mpb2 mpb1 mpb0 mpb0 mpb1 mpb2 mpb3 mpb4"),
+    ("bias",   "nwell", [(20, "vdd", "mpb4 mpb3 mpb2 mpb1 mpb0 mpb0 mpb1 mpb2 mpb3 mpb4"),
                          (10, "pb0", "mpbc0 mpbc0"), (10, "pb1", "mpbc1 mpbc1"), (10, "pb2", "mpbc2 mpbc2"),
                          (10, "pb3", "mpbc3 mpbc3"), (10, "pb4", "mpbc4 mpbc4")]),
     ("iout",   "nwell", [(10, "vdd", "mpo2 mpo1 mpo0 mpo0 mpo1 mpo2"),
                          (10, "po0", "mpoc0 mpoc0"), (10, "po1", "mpoc1 mpoc1"), (10, "po2", "mpoc2 mpoc2")]),
-    ("ix",     "nwell", [(10, "vdd", "mpx3 mpx2 mpx1 mpx0 mpx0 mpx1 mpx2 mpx3"),
+    ("ix",     "nwell", [(20, "vdd", "mpx3 mpx2 mpx1 mpx0 mpx0 mpx1 mpx2 mpx3"),
                          (10, "px0", "mpxc0 mpxc1 mpxc1 mpxc0"), (10, "px2", "mpxc2 mpxc3 mpxc3 mpxc2")]),
     ("res",    "res",   ["rb", "ro", "rx", "rf"]),
     ("tub1",   "dnw",   [(25, "iox", "m3a mo1 m3b m3a mo1 m3b m3a mo1 m3b"),
@@ -147,7 +147,8 @@ BLOCKS = [
 # row lists (capacitor, units).
 SIDE = [
     ("filter", "mim",   [("cf", 11)]),
-    ("hold",   "mim",   [("ck", 11)]),
+    ("hold1",  "mim",   [("ck", 11)]),
+    ("hold2",  "mim",   [("ck", 11)]),
     ("bias1",  "mim",   [("cb", 11)]),
     ("bias2",  "mim",   [("cb", 11)]),
     ("bias3",  "mim",   [("cb", 10)]),

@@ -1,297 +1,475 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# headroom.py  Branch headroom table at ss_cold
+# headroom.py  Saturation margin of every MOSFET of the macro at ss_cold
 # ------------------------------------------------------------------------------
-"""Tabulate the voltage every branch needs at ss_cold from the gm/ID tables and write it into doc/headroom.rst."""
+"""Simulate the whole macro at ss_cold and write the saturation margin |Vds| - |Vdsat| of every MOSFET that carries
+current into doc/headroom.rst.
+
+The points are trim codes 31 and 0 with vin held at vcm - FS, vcm and vcm + FS, and a full-scale 8 kHz sine at code
+31, of which the last recorded period is taken. Every run folder (deck, .spiceinit, log, raw file) is kept under
+--out, with margins.csv, one row per device and point.
+"""
 
 import argparse
 import csv
+import fnmatch
+import hashlib
 import math
+import os
+import re
+import shutil
+import subprocess
 import sys
+import textwrap
+import time
 from pathlib import Path
 
 import numpy as np
 
-VDD = 1.62
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from blocks import CORNERS, ROOT, SPICEINIT, header  # noqa: E402
+
+CORNER = "ss_cold"
 VCM = 0.9
-TEMP = 0.0
-UT = 8.617e-5 * (273.15 + TEMP)
-MARGIN = 0.1
-BEGIN = ".. headroom table begin"
-END = ".. headroom table end"
+FS = 0.2                       # design full scale, peak
+FREQ = 8e3
+SETTLE = 2e-3                  # recording starts here, 16 whole periods of the sine
+PERIODS = 2                    # recorded; the last is tabulated, the first checks that it repeats
+STEP = 0.5e-6                  # print and largest time step, 250 points a period
+CLOAD = "5p"
+CODES = (31, 0)
+OFFSETS = (("vcm - FS", -FS, "low"), ("vcm", 0.0, "mid"), ("vcm + FS", FS, "high"))
+MARGIN = 0.1                   # a device under this is a miss
+ON = 1e-9                      # |Id| above this counts as carrying current
+FLAT = 1e-3                    # a margin that moves less than this over the points is given at every point
+REPEAT = 2e-3                  # largest change of a device's worst margin from one period to the next
+DRIFT = 1e-3                   # largest move of a bias filter node away from its operating point
 
-# res_high_po at its high corner and 0 C
-SHEET = (325.0 + 45.0) * (1 + 514e-6 * (TEMP - 27))
+NETLISTS = ROOT / "spice"
+TOP = "saptrel.spice"
+PATH = "xdut.xmacro."
+# the three gate filters that settle in about 20 ms
+FILTERS = ("xcore.pbf", "xgm.bf", "xgm.gf")
 
-# ==============================================================================
-# Peak currents
-# ==============================================================================
+# Devices listed apart, by block instance, each with its reason. Every pattern must still match a device.
+# MOS capacitors are found by their joined drain and source.
+APART = (
+    ("xdac", ("xin?", "xip?", "xjn?", "xjp?"),
+     "trim pin buffers, two inverters a pin; each device is off or a closed switch on its rail"),
+    ("xdac", ("xb?s", "xb?d"),
+     "bit steering and dump switches, gate at vdd or 0, millivolts across when closed"),
+    ("xdac", ("xo[1-8][0-3]", "xnd[0-3]"),
+     "series segments of the strong-inversion legs: four make one 3.5/68 device under its cascode, and the lower "
+     "ones sit in triode by construction"),
+    ("xgm", ("xmcasdrop",),
+     "upper half of the 0.5/40 pcas diode (two 0.5/20 in series on one gate), in triode by design"),
+)
+MOSCAP = "MOS capacitor, drain and source joined (Vds = 0, no current)"
 
-IO = 1.35 * 210e-9             # code 31
-IREF = IO / (120 / 89)         # DAC ratio at code 31
-PTAT = 100e-9                  # ten reference units
-TIA_BIAS = 100e-9
-
-
-def currents(iin):
-    return {
-        "io": IO, "iin": iin,
-        "ix": 3 * iin, "ix_min": iin,
-        "iout": 1.5 * iin, "iout_min": 0.5 * iin,
-        "i5": 3.1 * iin, "i5_min": 0.88 * iin,
-        "im2": 2 * IO + 1.0 * iin, "im3": 2 * IO + 1.1 * iin,
-        "follow": 1.5 * iin, "follow_min": 0.34 * iin,
-        "gm_unit": iin / 8, "fold": 1.5 * iin, "fold_min": 0.5 * iin,
-    }
-
-
-# ==============================================================================
-# gm/ID tables
-# ==============================================================================
-
-class Device:
-    def __init__(self, path):
-        columns = {}
-        with open(path) as table:
-            rows = csv.reader(line for line in table if not line.startswith("#"))
-            next(rows)
-            for length, vgs, density, ratio in rows:
-                columns.setdefault(float(length), []).append((float(vgs), float(density), float(ratio)))
-        self.lengths = sorted(columns)
-        self.curves = {}
-        for length in self.lengths:
-            points = sorted(columns[length])
-            floor = min(point[1] for point in points)
-            points = [point for point in points if point[1] > 100 * floor]
-            if len(points) < 50:
-                sys.exit(f"headroom: {path} holds too few points at L={length}")
-            vgs, density, ratio = (np.array(column) for column in zip(*points))
-            self.curves[length] = (vgs, np.log(density), ratio)
-
-    def _at(self, length, lookup):
-        length = min(max(length, self.lengths[0]), self.lengths[-1])
-        upper = next(index for index, value in enumerate(self.lengths) if value >= length)
-        lower = max(upper - 1, 0)
-        if self.lengths[upper] == length or upper == 0:
-            return lookup(self.curves[self.lengths[upper]])
-        low, high = self.lengths[lower], self.lengths[upper]
-        weight = math.log(length / low) / math.log(high / low)
-        return (1 - weight) * lookup(self.curves[low]) + weight * lookup(self.curves[high])
-
-    def _check(self, density, length):
-        _, logs, _ = self.curves[min(self.lengths, key=lambda value: abs(math.log(value / length)))]
-        if not logs[0] <= math.log(density) <= logs[-1]:
-            sys.exit(f"headroom: {density:.3g} A per square lies outside the table")
-
-    def vgs(self, w, l, current):
-        self._check(current * l / w, l)
-        return self._at(l, lambda curve: np.interp(math.log(current * l / w), curve[1], curve[0]))
-
-    def sat(self, w, l, current):
-        ratio = self._at(l, lambda curve: np.interp(math.log(current * l / w), curve[1], curve[2]))
-        return max(4 * UT, 2 / ratio)
-
-    def switch(self, w, l, current, gate):
-        # deep triode, Ron taken as 1/gm of the same device saturated at that Vgs
-        density = self._at(l, lambda curve: math.exp(np.interp(gate, curve[0], curve[1])))
-        ratio = self._at(l, lambda curve: np.interp(gate, curve[0], curve[2]))
-        return current / (ratio * density * w / l)
-
-
-def resistor(length, current, width=0.69):
-    return SHEET * length / width * current
+WIDTH = 118                    # prose lines of the document
+BEGIN = ".. headroom {} begin"
+END = ".. headroom {} end"
 
 
 # ==============================================================================
-# Branches
+# Netlist
 # ==============================================================================
 
-def branches(n, p, c):
-    """Each branch: block, name, what it stands across, and what it needs in series."""
-    vdd = [("vdd", VDD)]
-    unit = c["gm_unit"]
-    vin = resistor(4370, 0.5 * c["iin"])
-    vout = resistor(8 * 529.5, 0.5 * c["iin"])
-    drive = 10 * TIA_BIAS + 0.5 * c["iin"] + 2 * math.pi * 8e3 * 5e-12 * vout
+def snapshot(out):
+    """Copy the netlists into the run folder, so that every point simulates the same circuit; return a digest."""
+    folder = out / "spice"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    digest = hashlib.sha256()
+    for path in sorted(NETLISTS.glob("*.spice")):
+        shutil.copy2(path, folder / path.name)
+        digest.update(path.name.encode() + b"\0" + (folder / path.name).read_bytes())
+    if not (folder / TOP).exists():
+        sys.exit(f"headroom: {NETLISTS / TOP} is missing")
+    return folder, digest.hexdigest()[:12]
 
-    def fold(label, w_source, w_cascode, r_length, current):
-        # source Vsd set by the self-biased low-voltage cascode of its fold
-        value = p.vgs(w_source, 4, current) + resistor(r_length, current) - p.vgs(w_cascode, 1, current)
-        return (label, max(value, p.sat(w_source, 4, current)))
 
-    def park(label, device, bottom, top, current):
-        return (label, device.vgs(*bottom, current) - device.vgs(*top, current))
+def blocks(netlists):
+    """Block instances of saptrel_loops in netlist order, each with its subcircuit."""
+    found, inside = {}, False
+    for line in (netlists / TOP).read_text().split("\n"):
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "saptrel_loops"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            found[words[0].lower()] = words[-1].lower()
+    if not found:
+        sys.exit(f"headroom: no blocks found in {netlists / TOP}")
+    return found
 
-    leg = [("xo*c", n.sat(12, 2, c["io"])), ("xo*0-3", n.vgs(3.5, 68, c["io"]) - n.vgs(12, 2, c["io"]))]
-    pcas = p.vgs(0.5, 20, 2 * unit)
 
-    return [
-        # reference
-        ("saptrel_ptat", "diode side", vdd, [
-            park("xp1", p, (40, 8), (200, 1), PTAT), ("xp1c", p.sat(200, 1, PTAT)),
-            ("xk1", n.vgs(24, 1, PTAT)), ("xm1", n.vgs(48, 3, PTAT))]),
-        ("saptrel_ptat", "degenerated side", vdd, [
-            ("xp2", p.vgs(40, 8, PTAT)), ("xk2", n.sat(24, 1, PTAT)), ("a2 at vn", n.vgs(48, 3, PTAT))]),
-        ("saptrel_ptat", "iref into the DAC", vdd, [
-            park("xp3", p, (112, 8), (560, 1), IREF), ("xp3c", p.sat(560, 1, IREF)),
-            ("xru", n.vgs(133.5, 10, IREF))]),
-        ("saptrel_ptat", "ibias_gm into xmb", vdd, [
-            park("xp4", p, (40, 8), (200, 1), 4 * unit), ("xp4c", p.sat(200, 1, 4 * unit)),
-            ("xmb", n.vgs(8, 8, 4 * unit))]),
-        ("saptrel_ptat", "ibias_tia into xmbias", vdd, [
-            park("xp5", p, (40, 8), (200, 1), TIA_BIAS), ("xp5c", p.sat(200, 1, TIA_BIAS)),
-            ("xmbias", n.vgs(2, 4, TIA_BIAS))]),
-
-        # trim DAC
-        ("saptrel_trimdac", "bit 4 into isum", vdd, [
-            ("xpd", p.vgs(80, 8, c["io"])), ("xb4s", n.switch(1.5, 0.6, 32 * IREF / 89, 1.0)),
-            ("xb4k", n.sat(192, 1.2, 32 * IREF / 89)),
-            park("xb4u", n, (48, 10), (192, 1.2), 32 * IREF / 89)]),
-        ("saptrel_trimdac", "turn-around into nsum", vdd, [
-            park("xpm", p, (80, 8), (400, 1), c["io"]), ("xpmc", p.sat(400, 1, c["io"])),
-            ("xnd0-3", n.vgs(3.5, 68, c["io"]))]),
-
-        # core, vdd to vss
-        ("saptrel_core", "bias fold input", vdd, [
-            ("xmpb0", p.vgs(40, 4, c["io"])), ("xrb", resistor(1760, c["io"])), *leg]),
-        ("saptrel_core", "bias fold into h2", vdd, [
-            fold("xmpb1", 40, 40, 1760, c["io"]), ("xmpbc1", p.sat(40, 1, c["io"])),
-            ("xmd2", n.vgs(300, 3, c["io"])), ("xmo1", n.vgs(150, 3, c["io"])), ("xmx1-2", n.vgs(300, 3, c["ix"]))]),
-        ("saptrel_core", "bias fold into h3", vdd, [
-            fold("xmpb2-3", 40, 40, 1760, c["io"]), ("xmpbc2-3", p.sat(80, 1, 2 * c["io"])),
-            ("xmd3a-b", n.vgs(600, 3, 2 * c["io"])), ("xmo2a-b", n.vgs(300, 3, 2 * c["io"])),
-            ("xm5a-b", n.vgs(300, 3, c["i5"]))]),
-        ("saptrel_core", "bias fold into k", vdd, [
-            fold("xmpb4", 40, 40, 1760, c["io"]), ("xmpbc4", p.sat(40, 1, c["io"])), ("xmk", n.vgs(1, 6, c["io"]))]),
-        ("saptrel_core", "Ix fold input", vdd, [
-            ("xmpx0-1", p.vgs(80, 4, c["ix"])), ("xrx", resistor(880, c["ix"])),
-            ("xmcx1-2", n.sat(300, 3, c["ix"])), ("xmx1-2", n.vgs(300, 3, c["ix"]))]),
-        ("saptrel_core", "Ix fold into t", vdd, [
-            fold("xmpx2-3", 80, 80, 880, c["ix"]), ("xmpxc2-3", p.sat(80, 1, c["ix"])),
-            ("xm5a-b", n.vgs(300, 3, c["i5"]))]),
-        ("saptrel_core", "Iout fold input", vdd, [
-            ("xmpo0", p.vgs(40, 4, c["iout"])), ("xro", resistor(1760, c["iout"])),
-            ("xmco", n.sat(150, 3, c["iout"])), ("co at x", n.vgs(300, 3, c["ix"]))]),
-        ("saptrel_core", "Iout fold into o", vdd, [
-            fold("xmpo2", 40, 40, 1760, c["iout"]), ("xmpoc2", p.sat(40, 1, c["iout"])),
-            ("xmout", n.vgs(150, 3, c["iout"]))]),
-        ("saptrel_core", "Iout fold into dn", vdd, [
-            fold("xmpo1", 40, 40, 1760, c["iout"]), ("xmpoc1", p.sat(40, 1, c["iout"])),
-            ("xms", n.vgs(40, 4, c["follow"]))]),
-        ("saptrel_core", "M2 stack", vdd, [
-            ("xmc2a-b", n.sat(600, 3, c["im2"])), ("xm2a-b", n.vgs(300, 3, c["im2"])),
-            ("xmout", n.vgs(150, 3, c["iout"]))]),
-        ("saptrel_core", "M3 stack", vdd, [
-            ("xmc3a-b", n.sat(600, 3, c["im3"])), ("xm3a-b", n.vgs(300, 3, c["im3"])),
-            ("xmx1-2", n.vgs(300, 3, c["ix"]))]),
-
-        # core, below a node that a diode holds
-        ("saptrel_core", "io1 to io3 under x", [("x", n.vgs(300, 3, c["ix_min"]))], leg),
-        ("saptrel_core", "io4, io5 under o", [("o", n.vgs(150, 3, c["iout_min"]))], leg),
-        ("saptrel_core", "io6, io7 under t", [("t", n.vgs(300, 3, c["i5_min"]))], leg),
-        ("saptrel_core", "Iout copy out of t", [("t", n.vgs(300, 3, c["i5_min"]))], [
-            ("xmcq2", n.sat(150, 3, c["iout"])), ("cq2 at x", n.vgs(300, 3, c["ix"]))]),
-        ("saptrel_core", "output copy into inn", [("vcm", VCM)], [
-            ("xmcq1", n.sat(150, 3, c["iout"])), ("cq1 at x", n.vgs(300, 3, c["ix"]))]),
-        ("saptrel_core", "follower sink copy under o", [("o", n.vgs(150, 3, c["iout_min"]))], [
-            ("xmcs", n.sat(150, 3, c["follow"])), ("k", n.vgs(1, 6, c["io"])),
-            ("less xmn", -n.vgs(150, 3, c["follow_min"]))]),
-        ("saptrel_core", "follower sink under k", [("k", n.vgs(1, 6, c["io"]))], [
-            ("xmn", n.vgs(150, 3, c["follow"])), ("xms", n.sat(40, 4, c["follow"]))]),
-        ("saptrel_core", "follower drain", [("dn", n.vgs(40, 4, c["follow_min"])),
-                                            ("xmn", n.vgs(150, 3, c["follow_min"]))], [
-            ("k", n.vgs(1, 6, c["io"])), ("xmn", n.sat(150, 3, c["follow"]))]),
-
-        # transconductor, side a (side b and the replica are its mirror image)
-        ("saptrel_gm", "pbias", vdd, [("xmpb", p.vgs(4, 8, 2 * unit)), ("xmbp", n.sat(4, 8, 2 * unit))]),
-        ("saptrel_gm", "pcas", vdd, [("xmpd", pcas), ("xmbc", n.sat(4, 8, 2 * unit))]),
-        ("saptrel_gm", "xm1a at the input peak", vdd, [
-            ("xmfa", p.vgs(40, 8, c["fold"])), ("less xmla", -n.vgs(4, 1, 4 * unit)),
-            ("xm1a", n.sat(10, 2, unit)), ("vin", VCM + vin), ("less xm1a", -n.vgs(10, 2, unit))]),
-        ("saptrel_gm", "tail at the input trough", [("vin", VCM - vin)], [
-            ("xm1a", n.vgs(10, 2, unit)), ("xmta", n.sat(18, 8, 9 * unit))]),
-        ("saptrel_gm", "xmia at the fold trough", [("xmfa", p.vgs(40, 8, c["fold_min"]))], [
-            ("xmla", n.vgs(4, 1, 4 * unit)), ("xmia", p.sat(2, 8, unit))]),
-        ("saptrel_gm", "follower a", vdd, [("xmfa", p.vgs(40, 8, c["fold"])), ("xmsa", n.sat(8, 8, 4 * unit))]),
-        ("saptrel_gm", "fold a into sa", vdd, [
-            ("xmfa", max(pcas - p.vgs(10, 1, c["fold"]), p.sat(40, 8, c["fold"]))),
-            ("xmka", p.sat(10, 1, c["fold"])), ("vin", VCM + vin), ("less xm1a", -n.vgs(10, 2, unit))]),
-        ("saptrel_gm", "output a into t", vdd, [
-            ("xmoa", max(pcas - p.vgs(10, 1, c["fold"]), p.sat(40, 8, c["fold"]))),
-            ("xmqa", p.sat(10, 1, c["fold"])), ("xm5a-b", n.vgs(300, 3, c["i5"]))]),
-        ("saptrel_gm", "replica into inn", vdd, [
-            ("xmoc", max(pcas - p.vgs(10, 1, 8 * unit), p.sat(40, 8, 8 * unit))),
-            ("xmqc", p.sat(10, 1, 8 * unit)), ("vcm", VCM)]),
-
-        # output amplifier
-        ("saptrel_tia", "first stage, inn side", vdd, [
-            ("xmload1", p.vgs(10, 2, TIA_BIAS)), ("xminn", n.sat(8, 4, TIA_BIAS)),
-            ("vcm", VCM), ("less xminn", -n.vgs(8, 4, TIA_BIAS))]),
-        ("saptrel_tia", "first stage, vcm side", vdd, [
-            ("xmdrive", p.vgs(20, 1, drive)), ("xmvcm", n.sat(8, 4, TIA_BIAS)),
-            ("vcm", VCM), ("less xmvcm", -n.vgs(8, 4, TIA_BIAS))]),
-        ("saptrel_tia", "tail", [("vcm", VCM)], [
-            ("xminn", n.vgs(8, 4, TIA_BIAS)), ("xmtail1-2", n.sat(4, 4, 2 * TIA_BIAS))]),
-        ("saptrel_tia", "output at its peak", vdd, [("xmdrive", p.sat(20, 1, drive)), ("vout", VCM + vout)]),
-        ("saptrel_tia", "output at its trough", [("vout", VCM - vout)], [("xmsink1-5", n.sat(20, 4, 10 * TIA_BIAS))]),
-    ]
+def netlist_order(netlists):
+    """Position of every instance inside its subcircuit, for the order of the table."""
+    order = {}
+    for path in sorted(netlists.glob("*.spice")):
+        subckt = None
+        for line in path.read_text().split("\n"):
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                subckt = words[1].lower()
+            elif words[0].lower() == ".ends":
+                subckt = None
+            elif subckt and words[0][0].lower() == "x":
+                order.setdefault((subckt, words[0].lower()), len(order))
+    return order
 
 
 # ==============================================================================
-# Table
+# Decks and runs
 # ==============================================================================
 
-def evaluate(n, p, iin):
-    rows = []
-    for block, name, across, needs in branches(n, p, currents(iin)):
-        top = sum(value for _, value in across)
-        total = sum(value for _, value in needs)
-        rows.append((block, name, across, needs, top, total, top - total))
-    return rows
+def deck(netlists, code, vin, control):
+    bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    trims = "\n".join(f"vt{bit} trim{bit} 0 {'{vdd}' if on else '0'}" for bit, on in zip((4, 3, 2, 1, 0), bits))
+    return f"""* headroom: whole macro at {CORNER}, code {code}
+.include header.spice
+.include {netlists / TOP}
+
+vsup   vdd  0  {{vdd}}
+vcm    vcm  0  {VCM}
+vin    vin  0  {vin}
+{trims}
+xdut   vdd 0 vin vcm trim4 trim3 trim2 trim1 trim0 vout saptrel
+cload  vout 0  {CLOAD}
+
+.control
+set num_threads=1
+set filetype=binary
+{control}
+.endc
+
+.end
+"""
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+def run(folder, text, what):
+    """Run one deck in its own folder and return its output; exit on any sign of failure."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "header.spice").write_text(header(CORNER))
+    (folder / "run.sp").write_text(text)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    failed = [line.strip() for line in output.split("\n")
+              if re.match(r"^\s*error", line, re.I) or re.search(r"simulation\(s\) aborted|no convergence|"
+                                                                  r"timestep too small", line, re.I)]
+    if result.returncode or failed:
+        detail = failed[0] if failed else f"ngspice returned {result.returncode}"
+        sys.exit(f"headroom: {what} failed ({detail}); see {folder / 'run.log'}")
+    return result.stdout
+
+
+def read_raw(path, what):
+    """Vectors of a binary ngspice raw file, keyed by the name inside v() or i()."""
+    if not path.exists():
+        sys.exit(f"headroom: {what} wrote no {path.name}; see {path.parent / 'run.log'}")
+    data = path.read_bytes()
+    split = data.find(b"Binary:\n")
+    if split < 0:
+        sys.exit(f"headroom: {path} is not a binary raw file")
+    lines = data[:split].decode().split("\n")
+    field = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
+    if "complex" in field.get("Flags", ""):
+        sys.exit(f"headroom: {path} holds complex data")
+    count, points = int(field["No. Variables"]), int(field["No. Points"])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split("\t")[2].lower() for index in range(count)]
+    values = np.frombuffer(data, dtype="<f8", count=count * points, offset=split + 8).reshape(points, count)
+    vectors = {}
+    for name, column in zip(names, values.T):
+        vectors[re.sub(r"^[vi]\((.*)\)$", r"\1", name)] = column
+    return vectors
+
+
+def devices(out, netlists):
+    """Every MOSFET of the macro from the circuit listing: block, instance, drain, gate, source, full name."""
+    text = deck(netlists, CODES[0], VCM, "listing e\nquit")
+    output = run(out / "listing", text, "the circuit listing")
+    found = {}
+    for line in output.split("\n"):
+        match = re.match(r"\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)", line)
+        if not match:
+            continue
+        name = match[1].lower()
+        parts = re.fullmatch(r"m\." + re.escape(PATH) + r"(\w+)\.(\w+)\.msky130_fd_pr__[np]fet_01v8", name)
+        if not parts:
+            sys.exit(f"headroom: unexpected MOSFET {name} in the listing")
+        found[name] = dict(block=parts[1], instance=parts[2], drain=match[2].lower(), gate=match[3].lower(),
+                           source=match[4].lower(), name=name)
+    if not found:
+        sys.exit(f"headroom: the listing holds no MOSFET; see {out / 'listing/run.log'}")
+    return list(found.values())
+
+
+def simulate(out, netlists, mosfets):
+    """Id, Vds and Vdsat of every MOSFET, {name: (id, vds, vdsat)}, at each DC point and along the transient."""
+    saves = "\n".join(f"save @{m['name']}[id] @{m['name']}[vds] @{m['name']}[vdsat]" for m in mosfets)
+    nodes = " ".join(f"v({PATH}{node})" for node in FILTERS)
+    points, filters = {}, {}
+
+    def collect(vectors, label, folder):
+        table = {}
+        for m in mosfets:
+            keys = [f"@{m['name']}[{value}]" for value in ("id", "vds", "vdsat")]
+            missing = [key for key in keys if key not in vectors or not np.all(np.isfinite(vectors[key]))]
+            if missing:
+                sys.exit(f"headroom: {label}: no value for {missing[0]}; see {folder / 'run.log'}")
+            table[m["name"]] = tuple(vectors[key] for key in keys)
+        return table
+
+    for code in CODES:
+        for text, offset, tag in OFFSETS:
+            label = f"code {code}, {text}"
+            folder = out / f"op_{code}_{tag}"
+            control = f"{saves}\nsave {nodes}\nop\nwrite op.raw"
+            run(folder, deck(netlists, code, f"{VCM + offset:.4f}", control), f"the operating point at {label}")
+            vectors = read_raw(folder / "op.raw", f"the operating point at {label}")
+            points[label] = collect(vectors, label, folder)
+            if code == CODES[0] and offset == 0:
+                filters = {node: float(vectors[f"{PATH}{node}"][0]) for node in FILTERS}
+
+    label = f"code {CODES[0]}, sine"
+    folder = out / f"tran_{CODES[0]}"
+    stop = SETTLE + PERIODS / FREQ
+    control = f"{saves}\nsave v(vin) v(vout) {nodes}\ntran {STEP:g} {stop:g} {SETTLE:g} {STEP:g}\nwrite tran.raw"
+    run(folder, deck(netlists, CODES[0], f"sin({VCM} {FS} {FREQ:g})", control), "the transient")
+    vectors = read_raw(folder / "tran.raw", "the transient")
+    times = vectors["time"]
+    if times[0] > SETTLE + STEP or times[-1] < stop - STEP:
+        sys.exit(f"headroom: the transient covers {times[0]:g} to {times[-1]:g} s only")
+    table = collect(vectors, label, folder)
+    drift = {node: float(np.max(np.abs(vectors[f"{PATH}{node}"] - filters[node]))) for node in FILTERS}
+    swing = (float(np.min(vectors["vout"])), float(np.max(vectors["vout"])))
+    return points, (times, table), drift, swing
+
+
+# ==============================================================================
+# Margins
+# ==============================================================================
+
+def margins(points, transient, mosfets):
+    """Per device and point: the worst margin with its Id, Vds, Vdsat and where it occurs, None when off."""
+    times, table = transient
+    period = 1 / FREQ
+    last = times >= times[-1] - period - STEP / 2
+    first = (times < times[0] + period + STEP / 2) & ~last
+    result, repeat = {}, 0.0
+    for m in mosfets:
+        name, row = m["name"], {}
+        for label, values in points.items():
+            current, vds, vdsat = (float(value[0]) for value in values[name])
+            row[label] = (abs(vds) - abs(vdsat), current, vds, vdsat, label) if abs(current) > ON else None
+        current, vds, vdsat = table[name]
+        margin = np.abs(vds) - np.abs(vdsat)
+        on = np.abs(current) > ON
+        label = f"code {CODES[0]}, sine"
+        row[label] = None
+        if np.any(on & last):
+            index = np.flatnonzero(on & last)[np.argmin(margin[on & last])]
+            phase = round((times[index] * FREQ % 1.0) * 360) % 360
+            row[label] = (float(margin[index]), float(current[index]), float(vds[index]), float(vdsat[index]),
+                          f"{label} at {phase} deg")
+            if np.any(on & first):
+                repeat = max(repeat, abs(float(np.min(margin[on & first])) - float(np.min(margin[on & last]))))
+        result[name] = row
+    return result, repeat
+
+
+def excluded(mosfets):
+    """For every device listed apart, its reason and the patterns that name it; exits on a stale pattern."""
+    reasons = {}
+    for block, patterns, reason in APART:
+        for pattern in patterns:
+            hits = [m for m in mosfets if m["block"] == block and fnmatch.fnmatchcase(m["instance"], pattern)]
+            if not hits:
+                sys.exit(f"headroom: {block}.{pattern}, listed apart, matches no device")
+            for m in hits:
+                reasons[m["name"]] = (reason, ", ".join(patterns))
+    for m in mosfets:
+        if m["drain"] == m["source"] and m["name"] not in reasons:
+            reasons[m["name"]] = (MOSCAP, None)
+    return reasons
+
+
+def family(instance):
+    return re.sub(r"(_?\d+|[ab])$", "", instance)
+
+
+def groups(mosfets):
+    """Repeated instances (same family of name and same drain, gate and source) under one name."""
+    keyed = {}
+    for m in mosfets:
+        key = (m["block"], family(m["instance"]), m["drain"], m["gate"], m["source"])
+        keyed.setdefault(key, []).append(m)
+    names = {}
+    for block in {m["block"] for m in mosfets}:
+        names[block] = [m["instance"] for m in mosfets if m["block"] == block]
+    result = []
+    for (block, _, _, _, _), members in keyed.items():
+        instances = sorted(m["instance"] for m in members)
+        result.append((block, glob(instances, names[block]), members))
+    return result
+
+
+def glob(instances, everyone):
+    """A glob that names exactly these instances of the block."""
+    if len(instances) == 1:
+        return instances[0]
+    prefix = os.path.commonprefix(instances)
+    if sorted(fnmatch.filter(everyone, prefix + "*")) == instances:
+        return prefix + "*"
+    tails = [instance[len(prefix):] for instance in instances]
+    if all(len(tail) == 1 for tail in tails):
+        return f"{prefix}[{''.join(tails)}]"
+    return ", ".join(instances)
+
+
+def mv(margin):
+    """A margin in mV, rounded down to 0.1 mV so that no miss reads 100.0."""
+    return f"{math.floor(margin * 1e4) / 10:.1f}"
+
+
+def rst_table(head, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(head, *rows)]
     rule = "  ".join("=" * width for width in widths)
     line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *(line(row) for row in rows), rule])
+    return "\n".join([rule, line(head), rule, *(line(row) for row in rows), rule])
 
 
-def render(rows, tracking):
-    body = []
-    for (block, name, across, needs, top, total, spare), other in zip(rows, tracking):
-        series = ", ".join(f"{label} {value:.3f}" for label, value in needs)
-        across_text = "1.62" if across[0][0] == "vdd" else " + ".join(f"{label} {value:.3f}" for label, value in across)
-        status = "miss" if spare < MARGIN else "met"
-        body.append((block, name, series, f"{total:.3f}", across_text, f"{spare * 1e3:.0f}", status,
-                     f"{other[6] * 1e3:.0f}"))
-    header = ("Block", "Branch", "Needed in series (V)", "Sum (V)", "Across (V)", "Spare (mV)", "Status",
-              "Spare, Iin,dc from Io (mV)")
-    return rst_table(header, body)
+# ==============================================================================
+# Tables
+# ==============================================================================
+
+def tabulate(mosfets, result, reasons, subckts, order):
+    labels = [f"code {code}, {text}" for code in CODES for text, _, _ in OFFSETS] + [f"code {CODES[0]}, sine"]
+    rows, misses, apart, idle = [], [], {}, []
+    sequence = list(subckts)
+
+    def place(group):
+        block, name, members = group
+        return sequence.index(block), order.get((subckts[block], members[0]["instance"]), len(order)), name
+
+    for block, name, members in sorted(groups(mosfets), key=place):
+        subckt = subckts[block]
+        if members[0]["name"] in reasons:
+            reason, patterns = reasons[members[0]["name"]]
+            entry = apart.setdefault((subckt, reason), [[], 0])
+            if (patterns or name) not in entry[0]:
+                entry[0].append(patterns or name)
+            entry[1] += len(members)
+            continue
+        per_point = {}
+        for point in labels:
+            found = [result[m["name"]][point] for m in members if result[m["name"]][point]]
+            per_point[point] = min(found) if found else None
+        found = [value for value in per_point.values() if value]
+        if not found:
+            idle.append((subckt, name))
+            continue
+        margin, current, vds, vdsat, where = min(found)
+        if max(value[0] for value in found) - margin < FLAT and len(found) == len(labels):
+            where = "every point"
+        rows.append((subckt, name, len(members), f"{abs(current) * 1e9:.1f}", f"{abs(vds) * 1e3:.0f}",
+                     f"{abs(vdsat) * 1e3:.0f}", mv(margin), where, "miss" if margin < MARGIN else "met"))
+        if margin < MARGIN:
+            cells = [mv(per_point[point][0]) if per_point[point] else "off" for point in labels]
+            misses.append((subckt, name, *cells))
+
+    main = rst_table(("Block", "Device", "N", "Id (nA)", "Vds (mV)", "Vdsat (mV)", "Margin (mV)", "Worst at",
+                      "Status"), rows)
+    heads = [f"c{code} {short}" for code in CODES for short in ("-FS", "vcm", "+FS")] + [f"c{CODES[0]} sine"]
+    miss = rst_table(("Block", "Device", *heads), misses) if misses else "No device falls under 100 mV."
+    aside = rst_table(("Block", "Devices", "N", "Reason"),
+                      [(subckt, ", ".join(names), count, reason) for (subckt, reason), (names, count) in apart.items()])
+    return main, miss, aside, rows, misses, idle
+
+
+def write_csv(path, mosfets, result, reasons):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("device", "point", "id_na", "vds_mv", "vdsat_mv", "margin_mv", "listed_apart"))
+        for m in mosfets:
+            for point, value in result[m["name"]].items():
+                if value:
+                    margin, current, vds, vdsat, where = value
+                    writer.writerow((f"{m['block']}.{m['instance']}", where, f"{current * 1e9:.3f}",
+                                     f"{vds * 1e3:.2f}", f"{vdsat * 1e3:.2f}", f"{margin * 1e3:.2f}",
+                                     reasons.get(m["name"], ("",))[0]))
+
+
+def replace(text, tag, body):
+    begin, end = BEGIN.format(tag), END.format(tag)
+    if begin not in text or end not in text:
+        sys.exit(f"headroom: the document lacks the markers '{begin}' and '{end}'")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n\n{body}\n\n{end}{tail}"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tables", default="build/gmid")
-    parser.add_argument("--doc", default="doc/headroom.rst")
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--out", type=Path, default=ROOT / "build/headroom", help="run folder")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc/headroom.rst")
     args = parser.parse_args()
-    n = Device(Path(args.tables) / "nfet_ss_cold.csv")
-    p = Device(Path(args.tables) / "pfet_ss_cold.csv")
+    started = time.time()
+    if CORNERS[CORNER][3:] != (0, 1.62):
+        sys.exit(f"headroom: {CORNER} is no longer 0 C and 1.62 V")
+    out = args.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
 
-    rows = evaluate(n, p, 200e-9)
-    tracking = evaluate(n, p, IO)
-    table = render(rows, tracking)
-    print(table)
-    misses = [row for row in rows if row[6] < MARGIN]
-    print(f"\n{len(misses)} of {len(rows)} branches under {MARGIN * 1e3:.0f} mV of spare at ss_cold")
+    netlists, digest = snapshot(out)
+    subckts = blocks(netlists)
+    mosfets = devices(out, netlists)
+    reasons = excluded(mosfets)
+    points, transient, drift, swing = simulate(out, netlists, mosfets)
+    result, repeat = margins(points, transient, mosfets)
+    main_table, miss_table, apart_table, rows, misses, idle = tabulate(mosfets, result, reasons, subckts,
+                                                                        netlist_order(netlists))
+    write_csv(out / "margins.csv", mosfets, result, reasons)
 
-    doc = Path(args.doc)
-    text = doc.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"headroom: {doc} lacks the table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    doc.write_text(f"{head}{BEGIN}\n\n{table}\n\n{END}{tail}")
+    counted = sum(row[2] for row in rows)
+    summary = (f"{len(mosfets)} MOSFETs: {counted} counted in {len(rows)} rows, {len(reasons)} listed apart, "
+               f"{len(mosfets) - counted - len(reasons)} without current at every point. {len(misses)} of the "
+               f"{len(rows)} rows are under {MARGIN * 1e3:.0f} mV. Netlists of spice/ at the run, digest {digest}.")
+    settled = repeat <= REPEAT and max(drift.values()) <= DRIFT
+    check = (f"From the first recorded period to the second, the worst margin of any device changes by "
+             f"{repeat * 1e3:.2f} mV, and the bias filter nodes "
+             + ", ".join(f"{node.split('.')[1]} ({node.split('.')[0]})" for node in FILTERS)
+             + f" stay within {max(drift.values()) * 1e3:.2f} mV of their operating point. vout swings from "
+             f"{swing[0]:.3f} to {swing[1]:.3f} V.")
+    if not settled:
+        check += (f" This is outside the script's limits ({REPEAT * 1e3:.0f} mV a period, {DRIFT * 1e3:.0f} mV "
+                  f"of filter drift): the transient has not settled and its column is not final.")
+    idle_text = ("Without current at every point: " + ", ".join(f"{name} ({block})" for block, name in idle) + "."
+                 if idle else "Every device that is not listed apart carries current at some point.")
+
+    summary, check, idle_text = (textwrap.fill(text, WIDTH) for text in (summary, check, idle_text))
+    for text in (main_table, summary, miss_table, apart_table, idle_text, check):
+        print(text, end="\n\n")
+    doc = args.doc.read_text()
+    doc = replace(doc, "table", f"{main_table}\n\n{summary}")
+    doc = replace(doc, "misses", miss_table)
+    doc = replace(doc, "apart", f"{apart_table}\n\n{idle_text}")
+    doc = replace(doc, "check", check)
+    args.doc.write_text(doc)
+    print(f"headroom: wrote {args.doc} in {time.time() - started:.0f} s, runs in {out}")
+    if not settled:
+        sys.exit("headroom: the transient has not settled; see the check in the document")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ CORNERS = {"tt":      ("tt", "typical", "typical", "nom", "nom", 27, 1.8),
            "ff_hot":  ("ff", "low", "low", "low", "low", 70, 1.98)}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 STOPBAND = 32e3
-CODES = [16, 16, 16]
+CODES = [15, 26, 5]
 
 
 # ==============================================================================

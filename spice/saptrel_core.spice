@@ -145,8 +145,8 @@ XC2_43  iox   ioo   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 
 * flipped follower holding n at k - Vgs(Iout)
 Xmn     dn    k     n     n     sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; carries the Iout copy
-Xms     n     dg    vss   vss   sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; sinks Iout + IC1
-Xmsc    cs    dg    vss   vss   sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; copy draws Iout + IC1 from o, which adds IC1 to M2
+Xms     n     dg    vss   vss   sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; sinks Iout + IC1, l=2 halves the gate load on dn that sets the follower's second pole
+Xmsc    cs    dg    vss   vss   sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; copy draws Iout + IC1 from o, which adds IC1 to M2
 Xmcs    ioo   k     cs    cs    sky130_fd_pr__nfet_01v8 w=150 l=3 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58  ; at the density of mn its source sits on n, matching ms
 Xmk     k     k     vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; strong inversion at Io, 4/6 puts n low enough that mcs and mn keep 0.12 V at ff_hot
 
@@ -166,8 +166,8 @@ XCF_07  dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCF_08  dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCF_09  dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCF_10  dn    fz    sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
-XRF     fz    vss   vss   sky130_fd_pr__res_high_po w=0.69 l=300  ; 144 kOhm, zero near 55 kHz, the most that keeps 45 degrees at ff_hot, code 31
-XCK_00  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 11 units, 20 pF, holds k against mn and mcs gate coupling; 6 units left 9.8 dB of gain margin at ff_hot
+XRF     fz    vss   vss   sky130_fd_pr__res_high_po w=0.69 l=200  ; 96 kOhm, zero near 83 kHz, sets the mid-band loop gain that grows with the square of the current
+XCK_00  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 22 units, 40 pF, holds k against mn and mcs gate coupling
 XCK_01  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCK_02  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCK_03  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
@@ -178,18 +178,34 @@ XCK_07  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCK_08  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCK_09  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCK_10  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_11  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_12  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_13  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_14  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_15  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_16  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_17  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_18  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_19  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_20  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
+XCK_21  k     vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 
 * ==============================================================================
 * Folds
 * ==============================================================================
 
 * Each pfet mirror is a low-voltage cascode that biases itself through a poly
-* resistor, so every output sits about 0.2 V below its input diode level.
+* resistor. The drop, 0.08 V at Io(16), scales with Io R, which the reference
+* makes proportional to absolute temperature at every process. With the lower
+* Vsg of the 40/1 cascode it sets each mirror device's Vsd, and it keeps the
+* input diode levels dx, dout and iob high enough for the nfet cascodes below
+* them at ss, 0 C, 1.62 V. No length clears both ends of the fold current
+* there, as the headroom table shows.
 
 * bias: io4 in, Io to h2, 2 Io to h3, Io to k
-Xmpb0   pb0   pbg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4 per Io
+Xmpb0   pb0   pbg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; unit 80/8 per Io, four times the area of 40/4 since its mismatch against mpb1 to mpb3 sets the loop Io of mo1 and mo2
 Xmpbc0  pbg   iob   pb0   pb0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 40/1 cascode, short since only its Vsd matters
-XRB     pbg   iob   vss   sky130_fd_pr__res_high_po w=0.69 l=1760  ; 0.2 V at Io sets the input Vsd
+XRB     pbg   iob   vss   sky130_fd_pr__res_high_po w=0.69 l=520  ; 0.08 V at Io(16) sets the input Vsd
 * The mirror gates take pbf through a 50 Hz filter, so the noise of the input
 * pair mpb0 and mpbc0 reaches h2, h3 and k only below the band. The filter
 * settles in about 20 ms after power-up or a code change.
@@ -226,19 +242,19 @@ XCB_28  pbf   vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCB_29  pbf   vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCB_30  pbf   vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
 XCB_31  pbf   vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; as above
-Xmpb1   pb1   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4, Io to h2
+Xmpb1   pb1   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; unit 80/8, Io to h2
 Xmpbc1  h2    iob   pb1   pb1   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpbc0
-Xmpb2   pb2   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4, Io to h3
+Xmpb2   pb2   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; unit 80/8, Io to h3
 Xmpbc2  h3    iob   pb2   pb2   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpbc0
-Xmpb3   pb3   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4, second Io to h3
+Xmpb3   pb3   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; unit 80/8, second Io to h3
 Xmpbc3  h3    iob   pb3   pb3   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpbc0
-Xmpb4   pb4   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4, Io to k
+Xmpb4   pb4   pbf   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; unit 80/8, Io to k
 Xmpbc4  k     iob   pb4   pb4   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpbc0
 
 * Iout: mout in, Iout to dn and to o
 Xmpo0   po0   pog   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4 per Io, moderate inversion for matching
 Xmpoc0  pog   dout  po0   po0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; cascode gate at the resistor bottom
-XRO     pog   dout  vss   sky130_fd_pr__res_high_po w=0.69 l=1760  ; 0.2 V at Io
+XRO     pog   dout  vss   sky130_fd_pr__res_high_po w=0.69 l=520  ; 0.08 V at Io(16)
 * the cascode gates take the bottom of the resistor, where mout pulls
 Xmpo1   po1   pog   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4, Iout to dn
 Xmpoc1  dn    dout  po1   po1   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpoc0
@@ -246,13 +262,13 @@ Xmpo2   po2   pog   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as
 Xmpoc2  ioo   dout  po2   po2   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpoc0
 
 * Ix: mx in, Ix to t
-Xmpx0   px0   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 2 units for Ix = 2 Io
-Xmpx1   px0   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpx0
+Xmpx0   px0   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; 2 units of 80/4 for Ix = 2 Io, twice the area of 40/4 for matching and a lower Vsg
+Xmpx1   px0   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; as Xmpx0
 Xmpxc0  pxg   dx    px0   px0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; cascode gate at the resistor bottom
 Xmpxc1  pxg   dx    px0   px0   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpxc0
-XRX     pxg   dx    vss   sky130_fd_pr__res_high_po w=0.69 l=880  ; 0.2 V at 2 Io
-Xmpx2   px2   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit 40/4, half of Ix to t
-Xmpx3   px2   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpx2
+XRX     pxg   dx    vss   sky130_fd_pr__res_high_po w=0.69 l=260  ; 0.08 V at 2 Io(16)
+Xmpx2   px2   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; unit 80/4, half of Ix to t
+Xmpx3   px2   pxg   vdd   vdd   sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; as Xmpx2
 Xmpxc2  iin   dx    px2   px2   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpxc0
 Xmpxc3  iin   dx    px2   px2   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; as Xmpxc0
 

@@ -90,7 +90,7 @@ XP2C_8  vp    vp    p2    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=
 XP2C_9  vp    vp    p2    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * iref
-XP3_0   p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 30 units, 300 nA centres the trim range
+XP3_0   p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 31 units, 310 nA centres the trim range
 XP3_1   p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP3_2   p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP3_3   p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -120,6 +120,7 @@ XP3_26  p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=
 XP3_27  p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP3_28  p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP3_29  p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3_30  p3    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP3C_0  iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; as XP1C
 XP3C_1  iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP3C_2  iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -150,6 +151,7 @@ XP3C_26 iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=
 XP3C_27 iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP3C_28 iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP3C_29 iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XP3C_30 iref  vp    p3    vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ibias_tia
 XP5_0   p5    vp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 units, 100 nA

@@ -121,60 +121,78 @@ XND1   nds0   nsum   nds1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1 
 XND2   nds1   nsum   nds2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 XND3   nds2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
+* output gate filter
+* The legs take the diode's gate through a filter near 37 Hz, so the noise of
+* the reference, the binary array and the turn-around reaches the core's Io
+* copies only below the band. The gate sits 0.23 to 0.35 V above threshold
+* at the corners, where each nfet capacitor holds 8.7 pF within 0.4 %. The
+* macro settles within about 80 ms after power-up.
+XRfilter  nsum   nfilt  vss  sky130_fd_pr__res_high_po w=0.35 l=50000  ; 50 MOhm, narrow for the least poly area
+XCfilter1 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 10 units of 60/20, 87 pF in strong inversion
+XCfilter2 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter3 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter4 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter5 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter6 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter7 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter8 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter9 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+XCfilter10 vss    nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=60   l=20   nf=1 m=1   ad=17.4 as=17.4 pd=120.58 ps=120.58  ; as XCfilter1
+
 * io1
-XO1C   io1    nsum   o1m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO10   o1m    nsum   o1s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO11   o1s0   nsum   o1s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO12   o1s1   nsum   o1s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO13   o1s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO1C   io1    nfilt  o1m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO10   o1m    nfilt  o1s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO11   o1s0   nfilt  o1s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO12   o1s1   nfilt  o1s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO13   o1s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io2
-XO2C   io2    nsum   o2m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO20   o2m    nsum   o2s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO21   o2s0   nsum   o2s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO22   o2s1   nsum   o2s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO23   o2s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO2C   io2    nfilt  o2m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO20   o2m    nfilt  o2s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO21   o2s0   nfilt  o2s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO22   o2s1   nfilt  o2s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO23   o2s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io3
-XO3C   io3    nsum   o3m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO30   o3m    nsum   o3s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO31   o3s0   nsum   o3s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO32   o3s1   nsum   o3s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO33   o3s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO3C   io3    nfilt  o3m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO30   o3m    nfilt  o3s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO31   o3s0   nfilt  o3s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO32   o3s1   nfilt  o3s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO33   o3s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io4
-XO4C   io4    nsum   o4m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO40   o4m    nsum   o4s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO41   o4s0   nsum   o4s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO42   o4s1   nsum   o4s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO43   o4s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO4C   io4    nfilt  o4m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO40   o4m    nfilt  o4s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO41   o4s0   nfilt  o4s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO42   o4s1   nfilt  o4s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO43   o4s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io5
-XO5C   io5    nsum   o5m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO50   o5m    nsum   o5s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO51   o5s0   nsum   o5s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO52   o5s1   nsum   o5s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO53   o5s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO5C   io5    nfilt  o5m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO50   o5m    nfilt  o5s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO51   o5s0   nfilt  o5s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO52   o5s1   nfilt  o5s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO53   o5s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io6
-XO6C   io6    nsum   o6m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO60   o6m    nsum   o6s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO61   o6s0   nsum   o6s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO62   o6s1   nsum   o6s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO63   o6s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO6C   io6    nfilt  o6m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO60   o6m    nfilt  o6s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO61   o6s0   nfilt  o6s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO62   o6s1   nfilt  o6s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO63   o6s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io7
-XO7C   io7    nsum   o7m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO70   o7m    nsum   o7s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO71   o7s0   nsum   o7s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO72   o7s1   nsum   o7s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO73   o7s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO7C   io7    nfilt  o7m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO70   o7m    nfilt  o7s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO71   o7s0   nfilt  o7s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO72   o7s1   nfilt  o7s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO73   o7s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 * io8
-XO8C   io8    nsum   o8m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
-XO80   o8m    nsum   o8s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO81   o8s0   nsum   o8s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO82   o8s1   nsum   o8s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
-XO83   o8s2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO8C   io8    nfilt  o8m    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XNDC
+XO80   o8m    nfilt  o8s0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO81   o8s0   nfilt  o8s1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO82   o8s1   nfilt  o8s2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
+XO83   o8s2   nfilt  vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 
 .ends saptrel_trimdac

@@ -21,7 +21,7 @@ cload  vout   0      5p
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(xdut.xmacro.ya) v(xdut.xmacro.dn)
+save v(vout) v(vin) v(xdut.ya) v(xdut.dn)
 tran 0.2u 3m 0 0.2u
 
 * at rest, then after the step has settled
@@ -29,8 +29,8 @@ meas tran rest_max max v(vout) from=0.5m to=1m
 meas tran rest_min min v(vout) from=0.5m to=1m
 meas tran end_max  max v(vout) from=2.5m to=3m
 meas tran end_min  min v(vout) from=2.5m to=3m
-meas tran ya_max   max v(xdut.xmacro.ya) from=2.5m to=3m
-meas tran ya_min   min v(xdut.xmacro.ya) from=2.5m to=3m
+meas tran ya_max   max v(xdut.ya) from=2.5m to=3m
+meas tran ya_min   min v(xdut.ya) from=2.5m to=3m
 meas tran before   avg v(vout) from=0.5m to=1m
 meas tran after    avg v(vout) from=2.5m to=3m
 let rest_pp_mv = 1000*(rest_max - rest_min)
@@ -38,7 +38,7 @@ let settled_pp_mv = 1000*(end_max - end_min)
 let ya_pp_mv = 1000*(ya_max - ya_min)
 let step_mv = 1000*(after - before)
 print rest_pp_mv settled_pp_mv ya_pp_mv step_mv
-wrdata macro_step.txt v(vout) v(xdut.xmacro.ya) v(xdut.xmacro.dn)
+wrdata macro_step.txt v(vout) v(xdut.ya) v(xdut.dn)
 .endc
 
 .end

@@ -6,51 +6,52 @@ a 5-bit trim DAC that set its bias, a degenerated transconductor at the input an
 drives a 5 pF ADC sampling load. The cutoff is trimmed once in production.
 
 ```
-            +--------------+ iref  +-----------------+ Io sinks
-            | saptrel_ptat |------>| saptrel_trimdac |-----------------+
-            +--------------+       +-----------------+                 v
-                   | ibias        ^ trim4..trim0              +-----------------+
-  vin, vcm --> +------------+  iin = Idc + Gm (vin - vcm)     |  saptrel_core   | iout  +-------------+
-               | saptrel_gm |-------------------------------->|  loops, C1, C2  |------>| saptrel_tia |--> vout
-               +------------+ ------------- idc replica ------------------------------->|  Rf, Cf     |   5 pF
-                                                              +-----------------+       +-------------+
+  +--------------+ iref  +-----------------+   Io sinks (iox, ioo, iin, iob)
+  | saptrel_ptat |------>| saptrel_trimdac |----------------------------+
+  +--------------+       +-----------------+                            |
+        |                 ^ trim4..trim0  | iop = Io                    v
+        |                                 v                   +-------------------+
+        |                          +------------+  iin        |   saptrel_core    |
+        |   vin, vcm ------------->| saptrel_gm |------------->|   loops, C1, C2   |
+        |                          +------------+ Io + Gm vin |  drawn, extracted |
+        |                                 | idc = Io           +-------------------+
+        | ibtia                           v                             | iout
+        |                                inn <--------------------------+
+        |                                 v
+        |                          +-------------+
+        +------------------------->| saptrel_tia |--> vout, 5 pF load
+                                   |   Rf, Cf    |
+                                   +-------------+
 ```
 
 ## 1 Results
 
-The table below holds the figures of one whole `signoff run signoff/saptrel.toml`, made by `.ci/run` (`make check`)
-on a clean clone of commit 2793a96, which added the start-up bench. Each comes from the schematic, since no block is drawn
-yet. Worst means the worst corner of tt, ss_cold and ff_hot. The run ended SIGNOFF OPEN, and every row that is not
-met, or not measured, stands in signoff/pending with its reason.
+RESULTS_TABLE
 
-| Row | Worst figure | Limit | Status |
-|---|---|---|---|
-| main_tt | 26.1 dB at tt | at least 21 dB | met |
-| main_corners | 21.2 dB at ss_cold | at least 21 dB | met |
-| attenuation | 21.4 dB at ss_cold | at least 21 dB | met |
-| fc_drift | 9.46 % at ss_cold, 0 C, 1.62 V | at most 12 % | met |
-| power | 14.3 uW at tt | at most 20 uW | met |
-| gain_sigma | 0.2998 dB at tt, 30 samples | at most 0.3 dB | met |
-| startup | 0.99997 to 1.00003 | 0.98 to 1.02 | met |
-| loop_pm | 58.5 degrees at ff_hot | at least 45 degrees | met |
-| loop_gm | 21.0 dB at ss_cold | at least 10 dB | met |
-| thd | 17.7 % at ss_cold (9.5 % at tt) | at most 1 % | missed |
-| thd80_stretch | 14.3 % at tt | at most 1 % | missed (stretch) |
-| fc_trim | 8.18 kHz at tt (code 16), 7.55 kHz at ss_cold (code 26), no value at ff_hot, where the search refused a passband gain of -3.57 dB | 7.76 to 8.24 kHz | missed |
-| fc_untrimmed | 8.18 kHz at tt, 6.55 kHz at ss_cold | reported only | not measured at ff_hot |
-| dr | 49.9 dB at ff_hot (50.9 dB at ss_cold) | at least 50 dB | missed |
-| dr_stretch | 49.9 dB at ff_hot | at least 56 dB | missed (stretch) |
-| local_pm, local_gm, model_fc | no bench yet | | not built |
+The core is drawn (layout/saptrel_core.py), clean in Magic and KLayout DRC, matched by netgen LVS, and its
+capacitance-only extraction is what the benches of signoff/saptrel.toml simulate. The other four blocks are
+simulated from their schematics with estimated wire loads between the blocks. The second configuration,
+signoff/saptrel_core.toml, signs off the drawn core alone with the row core_main and the planted layout fault
+tests/faults/floating_pockets.patch (floating tap rings), which fails LVS.
 
-The planted fault tests/faults/no_startup.patch (start-up branch removed) fails the startup row, as the sign-off
-requires. Runs outside CI add the following records, each in doc/notes/ with the run that made it.
+![Drawn core](doc/layout.png)
+
+The response of the whole schematic at the trimmed codes, each corner at its own temperature and supply, is plotted
+below against the ideal second-order Butterworth at the same fc (`make response`). Above 32 kHz it comes back up to
+-22.2 dB at 55 kHz at tt (-22.5 dB at ss_cold and ff_hot) after a notch near 25 kHz, through the output impedance of
+the core's follower (doc/notes/core-stopband-floor.md). The attenuation at 32 kHz still meets its row.
+
+![Response at the corners](doc/response.png)
+
+Runs outside CI add the following records, each with the run that made it.
 
 | Record | Figure | Source |
 |---|---|---|
-| gain_sigma over 300 samples (`make gain300`) | 0.307 dB, a miss | schematic, tt |
-| branch headroom at ss_cold, code 31 (`make headroom`) | 12 of 40 branches under 100 mV, listed in doc/headroom.rst | gm/ID tables |
-| output-noise contributors | xcore.xmpb0 leads with 22.9 % at ss_cold, doc/notes/noise-contributors.md | schematic |
-| full scale from the transconductor's DC sweep | 180.7 mV at ss_cold and 231.0 mV at ff_hot, doc/notes/full-scale-at-corners.md | schematic |
+| gain_sigma over 300 samples at tt (`make gain300`) | 0.206 dB | extracted core, doc/notes/gain-sigma-samples.md |
+| saturation margin at ss_cold, codes 0 and 31 (`make headroom`) | 18 of 121 device rows under 100 mV | schematic, doc/headroom.rst |
+| block decks at the corners and four crossings (`make blocks`) | 8.0 kHz inside the trim range at every case | schematic, doc/notes/corner-crossings.md |
+| fc against code, 27 C and 1.8 V | span 2.06 to 2.07 at every process | schematic, doc/notes/core-fc-against-code.md |
+| output-noise contributors at ss_cold | no device above 2.6 % | extracted core, doc/notes/noise-contributors.md |
 
 ## 2 Use
 
@@ -58,11 +59,24 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | Command | What it runs |
 |---|---|
-| `make` | the typical-corner benches and their table |
-| `make check` | pytest and the whole `signoff run signoff/saptrel.toml`, as CI does |
+| `make` | the core's layout and the typical-corner benches, with their table |
+| `make check` | pytest and the whole sign-off of both configurations, as CI does |
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT` and `signoff`, the project's sign-off command. Only a
-`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list.
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 kit under `PDK_ROOT`, the Python packages numpy,
+pytest and gdstk, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every miss is on the pending list, signoff/pending.
+
+The other targets run outside CI.
+
+| Command | What it runs |
+|---|---|
+| `make layout` | writes the core's GDS into build/layout |
+| `make layout-signoff` | `signoff run signoff/saptrel_core.toml`: DRC, LVS, extraction and core_main |
+| `make layout-png` | doc/layout.png, with the klayout Python module that `PYTHON_EXE` names |
+| `make blocks` | every deck of benches/blocks at the corners and the crossings |
+| `make headroom` | the saturation margin of every MOSFET at ss_cold, into doc/headroom.rst |
+| `make gain300` | the gain bench at tt with 300 mismatch samples |
+| `make response` | doc/response.png (needs matplotlib) |
 
 The production trim runs alone as `python3 -m saptrel.trim` (typical models, 27 C, 1.8 V). It prints each code it
 tries with its two gains and the plot they came from, then the trimmed code.
@@ -72,11 +86,11 @@ tries with its two gains and the plot they came from, then the trimmed code.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `saptrel.spice` with estimated wire loads |
+| layout/ | the gdstk script that draws the core |
 | saptrel/ | the trim procedure, the tone measurement and the whole-macro benches |
 | benches/ | plain ngspice decks of the sign-off, and block decks under benches/blocks/ |
-| scripts/gmid_sweep.py | gm/ID tables of nfet_01v8 and pfet_01v8 swept from the kit (`make gmid`, into build/gmid) |
-| scripts/headroom.py | branch headroom table at ss_cold (`make headroom`), written into doc/headroom.rst |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the core's derivation (core.rst), the headroom table (headroom.rst) and the design review table |
+| scripts/ | block decks at the crossings, headroom table, response plot, layout picture, gm/ID sweep |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | the core's derivation (core.rst), the headroom table (headroom.rst), the design review table and the plots |
 | doc/notes/ | one note a design failure or record, with its cause and fix |
 | tests/ | pytest cases; inputs the tests write go in tests/cases/, planted faults in tests/faults/ |

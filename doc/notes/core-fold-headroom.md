@@ -8,3 +8,6 @@ Iout hold a full pfet Vsg (1.03 V) and the resistor drop (0.28 V) over the nfet 
 that finding R7 rules out, and xmcq2 sits between x and t, two nodes at the same current density, so it has no Vds
 even at rest. The fix is a nullor-driven fold, or cascode gates taken from a fixed branch, with the branch table
 rerun at code 31 and at the full-scale peaks. It is not done yet, and the misses stand in signoff/pending.
+
+The branch table was later replaced by a simulation of the whole schematic (doc/headroom.rst, `make headroom`), and
+the fold resistors were shortened (core-fold-resistor-headroom.md). The misses that remain are listed there.

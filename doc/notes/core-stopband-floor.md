@@ -24,3 +24,8 @@ A falling stopband needs Zout of about 5 kOhm or less up to a few hundred kHz. T
 which the power budget does not hold. Grounded capacitors of 2C at x and at o give the same state equations with no
 follower, and in the same probe fall as steeply as the ideal follower, but they double the capacitor area and
 replace the floating C1 and C2 of the specified technique, so that is a change of architecture. The miss is open.
+
+With the final follower network (20 pF and 96 kOhm at dn, 40 pF at k, and the sink at 40/2), the whole schematic at
+the trimmed codes and each corner's own temperature and supply gives a notch near 25 kHz and a highest point above
+32 kHz of -22.2 dB at 55 kHz at tt, -22.5 dB at 52 kHz at ss_cold and -22.5 dB at 55 kHz at ff_hot
+(`python3 scripts/response.py`, doc/response.png). The floor is unchanged in kind, and the miss stays open.

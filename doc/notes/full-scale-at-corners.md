@@ -19,3 +19,6 @@ ringing of the local loops and the class-A limits rather than by the filter. At 
 reference (259.5 nA) while the trim holds Io near 0.68 of nominal, so the core clips at the larger full scale. Both
 causes belong to the repairs of the local loops and of the bias of Iin,dc against the trim, and the benches keep the
 design value until then. The row stands in signoff/pending.
+
+The benches main, thd and noise now take full scale from the transconductor at their corner and trimmed code, as
+above, and Iin,dc comes from the trimmed Io (core-fc-against-code.md gives full scale against the code).

@@ -58,3 +58,37 @@ row holds the 1 kOhm source and trim resistors.
 
 xcore.xmpb0 and xgm.xmb also lead at tt and ff_hot, where xcore.xmpb0 holds 19.88 % and 18.24 %. The bias lines are
 not filtered yet, so the bias devices rather than the signal path set the floor.
+
+## 4 After the bias filters
+
+The same bench was run again on the design with every bias line filtered: the core's bias fold (XRBF and XCB,
+47 Hz at most), the transconductor's tails and replica (gm-bias-filters.md) and the DAC's output legs
+(dac-output-filter.md), with Iin,dc taken from the trimmed Io and the core simulated from its extracted layout
+(`signoff sim signoff/saptrel.toml noise --corner X`). The extractor names the core's devices x1, x2 and so on.
+
+| Corner | Trimmed code | Output noise (uV rms) | dr_db |
+|---|---|---|---|
+| ss_cold | 25 | 353.22 | 53.98 |
+| tt | 15 | 327.58 | 53.79 |
+| ff_hot | 5 | 298.72 | 53.57 |
+
+The ten largest devices at ss_cold are listed below.
+
+| Device | Noise (uV rms) | Share (%) |
+|---|---|---|
+| xdac.xrfilter | 56.00 | 2.51 |
+| xgm.xmout_c | 41.51 | 1.38 |
+| xgm.xrfilter_bias | 40.59 | 1.32 |
+| xcore.x482 | 36.79 | 1.09 |
+| xcore.x167 | 36.79 | 1.09 |
+| xgm.xmout_a | 36.36 | 1.06 |
+| xgm.xmfold_a | 36.25 | 1.05 |
+| xcore.x15 | 32.38 | 0.84 |
+| xcore.x752 | 32.38 | 0.84 |
+| xcore.x393 | 32.38 | 0.84 |
+
+No device holds more than 2.6 % of the noise power at any corner. The core holds 77 % of it, spread over its loop
+devices and copies, the transconductor 14 % and the DAC 7 %, so the floor is now set by the signal path, as the
+budget of the architecture assumes. Between the first section's run and this one, an intermediate design with the
+core's and the transconductor's filters but unfiltered DAC legs gave 45.59 dB at ss_cold, where the reference and the
+DAC held 57.6 % and 27.8 % of the noise power (dac-output-filter.md).
