@@ -16,7 +16,7 @@ the input held at three DC levels, and at code 31 with a full-scale 8 kHz sine.
 
 Not simulated: the other corners (ss_hot, ff_hot, ff_cold_low and the mixed ones), the codes between 0 and 31, the
 sine at code 0 and at frequencies other than 8 kHz, inputs beyond full scale, mismatch, the extracted core with its
-parasitics, power-up and code changes (the bias filters settle in about 20 ms after either), and supply ripple.
+parasitics, power-up and code changes (the bias filters settle within about 80 ms after power-up), and supply ripple.
 
 2 Simulation
 ------------
@@ -55,7 +55,8 @@ Vdsat as the DC points. The check of this run follows.
 .. headroom check begin
 
 From the first recorded period to the second, the worst margin of any device changes by 0.00 mV, and the bias filter
-nodes pbf (xcore), bf (xgm), gf (xgm) stay within 0.03 mV of their operating point. vout swings from 0.753 to 1.060 V.
+nodes pbf (xcore), bf (xgm), gf (xgm), nfilt (xdac) stay within 0.03 mV of their operating point. vout swings from
+0.753 to 1.060 V.
 
 .. headroom check end
 
@@ -240,7 +241,7 @@ saptrel_tia      xmdrive         1   1146.8   516       57          459.3       
 ===============  ==============  ==  =======  ========  ==========  ===========  ========================  ======
 
 405 MOSFETs: 300 counted in 121 rows, 103 listed apart, 2 without current at every point. 18 of the 121 rows are under
-100 mV. Netlists of spice/ at the run, digest 3ebb093c987d.
+100 mV. Netlists of spice/ at the run, digest d1d07c404dec.
 
 .. headroom table end
 

@@ -48,8 +48,8 @@ DRIFT = 1e-3                   # largest move of a bias filter node away from it
 NETLISTS = ROOT / "spice"
 TOP = "saptrel.spice"
 PATH = "xdut.xmacro."
-# the three gate filters that settle in about 20 ms
-FILTERS = ("xcore.pbf", "xgm.bf", "xgm.gf")
+# bias-line filters, whose nodes must stay at their operating point
+FILTERS = ("xcore.pbf", "xgm.bf", "xgm.gf", "xdac.nfilt")
 
 # Devices listed apart, by block instance, each with its reason. Every pattern must still match a device.
 # MOS capacitors are found by their joined drain and source.

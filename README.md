@@ -26,7 +26,37 @@ drives a 5 pF ADC sampling load. The cutoff is trimmed once in production.
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below holds the figures of one whole `signoff run signoff/saptrel.toml`, made by `.ci/run` (`make check`)
+on a clean clone of the commit that added this table, which took 875 s for both configurations on 8 cores. The core's figures come from
+its extracted layout (capacitance only) and the other blocks' from their schematics. Worst means the worst of tt,
+ss_cold and ff_hot, each trimmed at 27 C and 1.8 V of its process (codes 15, 26 and 5). The run ended SIGNOFF OPEN:
+every row that is not met or not built stands in signoff/pending with its reason, and the stretch rows are reported
+without a limit of their own.
+
+| Row | Worst figure | Limit | Status |
+|---|---|---|---|
+| fc_trim | 8.067 kHz at tt (8.045 to 8.067 kHz) | 7.76 to 8.24 kHz | met |
+| fc_untrimmed | 6.62 kHz at ss_cold to 10.64 kHz at ff_hot, code 16 | reported only | measured |
+| fc_drift | 1.95 % at ff_hot, 70 C, 1.62 V | at most 12 % | met |
+| attenuation | 26.65 dB at ff_hot | at least 21 dB | met |
+| main_tt | 25.94 dB at tt | at least 21 dB | met |
+| main_corners | 25.77 dB at ss_cold | at least 21 dB | met |
+| thd | 0.81 % at ff_hot (0.64 % at ss_cold) | at most 1 % | met |
+| thd80_stretch | 2.28 % at tt | at most 1 % | missed (stretch) |
+| dr | 53.57 dB at ff_hot | at least 50 dB | met |
+| dr_stretch | 53.57 dB at ff_hot | at least 56 dB | missed (stretch) |
+| gain_sigma | 0.166 dB at tt, 30 samples | at most 0.3 dB | met |
+| power | 18.47 uW at tt | at most 20 uW | met |
+| startup | 1.000 | 0.98 to 1.02 | met |
+| loop_pm | 67.8 degrees at ff_hot | at least 45 degrees | met |
+| loop_gm | 21.6 dB at ss_cold | at least 10 dB | met |
+| local_pm | 54.0 degrees at ff_hot | at least 45 degrees | met |
+| local_gm | 17.8 dB at ss_cold | at least 10 dB | met |
+| model_fc | no model yet | at most 4 % | not built |
+| core_main (saptrel_core.toml) | 22.59 dB at ff_hot (24.20 dB at best) | at least 21 dB | met, extracted core alone |
+
+Both planted faults are caught: tests/faults/no_startup.patch (start-up branch removed) fails startup, and
+tests/faults/floating_pockets.patch fails LVS of the core.
 
 The core is drawn (layout/saptrel_core.py), clean in Magic and KLayout DRC, matched by netgen LVS, and its
 capacitance-only extraction is what the benches of signoff/saptrel.toml simulate. The other four blocks are
