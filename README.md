@@ -26,12 +26,12 @@ drives a 5 pF ADC sampling load. The cutoff is trimmed once in production.
 
 ## 1 Results
 
-The table below holds the figures of one whole `signoff run signoff/saptrel.toml`, made by `.ci/run` (`make check`)
-on a clean clone of the commit that added this table, which took 875 s for both configurations on 8 cores. The core's figures come from
-its extracted layout (capacitance only) and the other blocks' from their schematics. Worst means the worst of tt,
-ss_cold and ff_hot, each trimmed at 27 C and 1.8 V of its process (codes 15, 26 and 5). The run ended SIGNOFF OPEN:
-every row that is not met or not built stands in signoff/pending with its reason, and the stretch rows are reported
-without a limit of their own.
+The table below holds the figures of one whole `signoff run signoff/saptrel.toml`, made by `.ci/run` (`make check`) on
+a clean clone of commit e0e2ac2, which took 948 s for pytest and both configurations on 8 cores. The core's figures
+come from its extracted layout (capacitance only) and the other blocks' from their schematics. Worst means the worst
+of tt, ss_cold and ff_hot, each trimmed at 27 C and 1.8 V of its process (codes 15, 26 and 5). The run ended SIGNOFF
+OPEN for saptrel.toml and SIGNOFF PASS for saptrel_core.toml. Every row that is not met or not built stands in
+signoff/pending with its reason, and the stretch rows are reported without a limit of their own.
 
 | Row | Worst figure | Limit | Status |
 |---|---|---|---|
@@ -58,11 +58,11 @@ without a limit of their own.
 Both planted faults are caught: tests/faults/no_startup.patch (start-up branch removed) fails startup, and
 tests/faults/floating_pockets.patch fails LVS of the core.
 
-The core is drawn (layout/saptrel_core.py), clean in Magic and KLayout DRC, matched by netgen LVS, and its
-capacitance-only extraction is what the benches of signoff/saptrel.toml simulate. The other four blocks are
-simulated from their schematics with estimated wire loads between the blocks. The second configuration,
-signoff/saptrel_core.toml, signs off the drawn core alone with the row core_main and the planted layout fault
-tests/faults/floating_pockets.patch (floating tap rings), which fails LVS.
+The core is drawn (layout/saptrel_core.py), clean in Magic and KLayout DRC (density and antenna rules not run),
+matched by netgen LVS, and its capacitance-only extraction is what the benches of signoff/saptrel.toml simulate. The
+other four blocks are simulated from their schematics with estimated wire loads between the blocks. The second
+configuration, signoff/saptrel_core.toml, signs off the drawn core alone with the row core_main and the planted layout
+fault tests/faults/floating_pockets.patch (floating tap rings), which fails LVS.
 
 ![Drawn core](doc/layout.png)
 
