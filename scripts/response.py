@@ -7,7 +7,6 @@
 Each corner runs at its own temperature and supply with the code that the production trim gave at its process."""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -15,11 +14,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-# corner: fet, res, cap, res parameters, cap parameters, temperature (C), supply (V)
-CORNERS = {"tt":      ("tt", "typical", "typical", "nom", "nom", 27, 1.8),
-           "ss_cold": ("ss", "high", "high", "high", "high", 0, 1.62),
-           "ff_hot":  ("ff", "low", "low", "low", "low", 70, 1.98)}
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+sys.path.insert(0, str(ROOT / "scripts"))
+from blocks import CORNERS as ALL_CORNERS, SPICEINIT, header  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
 STOPBAND = 32e3
 CODES = [15, 26, 5]
 
@@ -28,27 +26,13 @@ CODES = [15, 26, 5]
 # Decks
 # ==============================================================================
 
-def header(corner):
-    fet, res, cap, res_parameters, cap_parameters = CORNERS[corner][:5]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    files = [f"continuous/parameters_fet_{fet}.spice", f"continuous/parameters_res_{res_parameters}.spice",
-             f"continuous/parameters_cap_{cap_parameters}.spice"]
-    files += [f"continuous/models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
-              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    return "\n".join(lines + [f".include {kit / name}" for name in files])
-
-
 def deck(corner, code, data):
-    temperature, supply = CORNERS[corner][5:]
+    supply = ALL_CORNERS[corner][4]
     pins = []
     for bit, name in zip(range(4, -1, -1), ("trim4", "trim3", "trim2", "trim1", "trim0")):
         pins += [f"v{name} s{name} 0 {supply * ((code >> bit) & 1)}", f"r{name} s{name} {name} 1k"]
     return f"""* saptrel response at {corner}, code {code}
 {header(corner)}
-.temp {temperature}
 .include {ROOT / "spice/saptrel.spice"}
 vsup  vdd  0    {supply}
 vcms  cms  0    0.9
