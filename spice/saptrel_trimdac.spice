@@ -43,7 +43,7 @@ XJN0   sel0   dump0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 m=1 
 XJP0   sel0   dump0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2.5  nf=1 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XIN4
 
 * ==============================================================================
-* Binary array, 2.37 nA units
+* Binary array, 3.5 nA units at tt
 * ==============================================================================
 * Unit w=1.5 l=10 under a w=6 l=1.2 cascode, both gated by iref. The 33x
 * wider cascode sets the unit drain near UT*ln(34), so the reference
@@ -94,7 +94,7 @@ XB0D   vdd    dump0  bk0    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.6  nf=1 m=1 
 * ==============================================================================
 * Io turn-around, self-cascoded pfet pair
 * ==============================================================================
-* 20 units of w=4 l=8 under w=20 l=1, at most 14 nA per unit
+* 20 units of w=4 l=8 under w=20 l=1, at most 27 nA per unit (code 31, ff_hot)
 XPD    pdiode isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 20 units of 4/8, long L for output resistance
 XPDC   isum   isum   pdiode vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20  ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 40x the W/L of XPD parks its drain 0.15 V below vdd
 XPM    pcopy  isum   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    nf=1 m=20  ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of XPD
@@ -110,13 +110,13 @@ XPGC   iop    isum   pgate  vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1 m=20
 * Strong-inversion output mirror
 * ==============================================================================
 * Every leg is four w=3.5 l=17 segments in series (l=68, 238 um2, Vov
-* about 0.22 V at 210 nA) under a w=12 l=2 cascode. The cascodes share
+* about 0.24 V at 314 nA) under a w=12 l=2 cascode. The cascodes share
 * the diode gate, which leaves about 0.2 V across each stack, so the
 * ports hold Io down to 0.3 V without a separate bias branch.
 
 * diode
 XNDC   nsum   nsum   ndm    vss  sky130_fd_pr__nfet_01v8 w=12   l=2    nf=1 m=1   ad=3.48 as=3.48 pd=24.58 ps=24.58  ; its Vgs leaves about 0.2 V across the segments
-XND0   ndm    nsum   nds0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; four 3.5/17 segments in series, 238 um2, Vov about 0.22 V
+XND0   ndm    nsum   nds0   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; four 3.5/17 segments in series, 238 um2, Vov about 0.24 V at Io(16)
 XND1   nds0   nsum   nds1   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 XND2   nds1   nsum   nds2   vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
 XND3   nds2   nsum   vss    vss  sky130_fd_pr__nfet_01v8 w=3.5  l=17   nf=1 m=1   ad=1.015 as=1.015 pd=7.58 ps=7.58  ; segment as XND0
