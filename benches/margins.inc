@@ -93,10 +93,12 @@ foreach code 0 31
         let low_ph  = vecmin(loopph)
         let last_db = loopdb[length(loopdb) - 1]
 
-        * A loop positive at DC, or below unity gain, prints no figure, and
-        * the missing figure fails the row.
+        * A loop positive at DC, or below unity gain, has no margin to print.
+        * The run stops with an error, since the other loops' figures alone
+        * would still meet the row.
         if abs(dc_ph) > 90
-          echo "loop $loop code $code case $case: phase $&dc_ph deg at 10 Hz, positive feedback"
+          echo "error: loop $loop code $code case $case: phase $&dc_ph deg at 10 Hz, positive feedback"
+          quit 1
         else
           if dc_db > 0
             meas ac pm_deg find margin when loopdb=0 fall=1
@@ -112,7 +114,8 @@ foreach code 0 31
             echo "pm_deg = $&pm_deg"
             echo "gm_db = $&gm_db"
           else
-            echo "loop $loop code $code case $case: dc gain $&dc_db dB, below unity"
+            echo "error: loop $loop code $code case $case: dc gain $&dc_db dB, below unity"
+            quit 1
           end
         end
         destroy all
