@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/saptrel.toml
-TYPICAL := main trim att thd noise gain power loop local start
+TYPICAL := main trim att thd noise gain power loop local start model
 
-.PHONY: all typical gmid headroom gain300 blocks response test signoff check clean
+.PHONY: all typical gmid headroom gain300 blocks response noise-spectrum model-trim model-thd test signoff check clean
 
 all: typical
 
@@ -37,6 +37,17 @@ blocks:
 # whole-macro response at the corners against the ideal Butterworth, outside CI (needs matplotlib)
 response:
 	$(PYTHON) scripts/response.py
+
+# output noise density with the extracted core at the corners, outside CI (needs matplotlib)
+noise-spectrum: layout
+	$(PYTHON) scripts/noise_spectrum.py
+
+# the Verilog-A model over every trim code, and its THD over modulation and frequency, outside CI (needs matplotlib)
+model-trim: layout
+	$(PYTHON) scripts/model_sweeps.py trim
+
+model-thd: layout
+	$(PYTHON) scripts/model_sweeps.py thd
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import circuit, tones, trim
+from . import circuit, model, tones, trim
 from .ngspice import Session, SimulationError, need, values
 
 SEARCH_TEMP = 27
@@ -241,8 +241,26 @@ def bench_noise(out):
     out(code=code, full_scale_v=scale, dr_db=20 * math.log10(signal / noise))
 
 
+def bench_model(out):
+    """The model against the transistors at codes 0, 16 and 31, both at this corner's temperature and supply."""
+    header, netlist, folder, temp, vdd = environment()
+    with open(folder / "model_parameters.txt", "w") as record:
+        parameters = model.extract(header, [netlist], folder, vdd, log=record)
+    sys.stderr.write((folder / "model_parameters.txt").read_text())
+    session, folder, temp, vdd = open_session("model_macro")
+    with session:
+        transistors = model.cutoffs(session, vdd)
+    behaviour = model.model_cutoffs(folder, parameters, vdd)
+    figures = {}
+    for code in model.CODES:
+        figures[f"fc_code{code}_khz"] = transistors[code]
+        figures[f"model_fc_code{code}_khz"] = behaviour[code]
+    errors = [abs(behaviour[code] / transistors[code] - 1) * 100 for code in model.CODES]
+    out(**figures, fc_error_pct=max(errors))
+
+
 BENCHES = {"trim": bench_trim, "drift": bench_drift, "att": bench_att, "main": bench_main, "thd": bench_thd,
-           "noise": bench_noise}
+           "noise": bench_noise, "model": bench_model}
 
 
 def main(argv=None):
