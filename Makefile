@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/saptrel.toml
 TYPICAL := main trim att thd noise gain power loop local start model
 
-.PHONY: all typical gmid headroom gain300 blocks response noise-spectrum model-trim model-thd test signoff check clean
+.PHONY: all typical gmid headroom gain300 blocks response noise-spectrum model-trim model-thd power31 test signoff check clean
 
 all: typical
 
@@ -28,6 +28,10 @@ headroom:
 # mismatch of the DC gain over 300 seeds, outside CI
 gain300:
 	signoff sim $(CONFIG) gain --corner tt --samples 300
+
+# supply power at typical with every trim pin high, outside CI
+power31: layout
+	signoff sim $(CONFIG) power --corner tt --at code=31
 
 # every block deck at the corners and the crossings, outside CI
 blocks:

@@ -34,10 +34,15 @@ R9    serious   Per-copy DAC arrays cannot match. One weighted array, then  gain
                 fixed strong-inversion copies.
 R10   serious   Dynamic-range budget incomplete. C1 = C2 = 80 pF.           noise bench (dr), contributors at ss_cold in
                                                                             doc/notes/noise-contributors.md
-R11   serious   Model blind to gate capacitance and slope.                  model_fc (open)
+R11   serious   Model blind to gate capacitance and slope. nU_T from the    bench model (model_fc), 1.73 % at worst;
+                loop device's slope at each code's Io; Cx and Co from the   doc/notes/model-state-capacitance.md
+                core's response at codes 0 and 31, with every gate
+                capacitance and the follower's compensation; the
+                transconductor's pole and the Rf Cf pole.
 R12   minor     Signed percentages fail lone maxima. Benches print          saptrel/benches.py
                 magnitudes.
-R13   minor     Model sweeps cannot show clipping.                          model (open)
+R13   minor     Model sweeps cannot show clipping. The model's clip pin     make model-thd (doc/model/thd_*.csv, flag from
+                rises while Ix or Iin - Iout + Ix is at or below zero.      100 % modulation)
 R14   minor     Supply current undercounted.                                power
 S1    serious   Core and transconductor feedback loops have no stability    the core's flipped follower oscillated in
                 bench, and .ac at rest hides an oscillation.                transient with a clean .ac; bench local
@@ -59,7 +64,7 @@ V1    serious   The transconductor's local loop rang near 200 kHz in the    benc
                 and each of its three loops opens at a port pair that the   benches/blocks/macro_step.sp (small step at rest)
                 top level joins.
 V2    serious   Transient figures came from an oscillating circuit. The     tests/test_tones.py (falling and unsettled
-                production search refuses a part whose ratio does not      ratios); waveforms of each transient bench at rest
+                production search refuses a part whose ratio does not       ratios); waveforms of each transient bench at rest
                 rise with the code.
 V3    serious   The stopband came back up above the notch. The follower     scripts/response.py, doc/response.png (three
                 was recompensated against its real loop, and the response   corners against the ideal Butterworth); -22.2

@@ -52,11 +52,15 @@ signoff/pending with its reason, and the stretch rows are reported without a lim
 | loop_gm | 21.6 dB at ss_cold | at least 10 dB | met |
 | local_pm | 54.0 degrees at ff_hot | at least 45 degrees | met |
 | local_gm | 17.8 dB at ss_cold | at least 10 dB | met |
-| model_fc | no model yet | at most 4 % | not built |
+| model_fc | 1.73 % at ss_cold (1.50 % at tt, 1.68 % at ff_hot) | at most 4 % | met, model against extracted core |
 | core_main (saptrel_core.toml) | 22.59 dB at ff_hot (24.20 dB at best) | at least 21 dB | met, extracted core alone |
 
-Both planted faults are caught: tests/faults/no_startup.patch (start-up branch removed) fails startup, and
-tests/faults/floating_pockets.patch fails LVS of the core.
+The three planted faults are caught: tests/faults/no_startup.patch (start-up branch removed) fails startup,
+tests/faults/dac_msb_weight.patch (the DAC's most significant bit with the eight units of bit 2) fails fc_trim at
+ss_cold and moves the model's fc against code, and tests/faults/floating_pockets.patch fails LVS of the core.
+
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, these figures at each corner and the
+plots below, and describes the Verilog-A model, model/saptrel.va, which the bench model holds to the transistors.
 
 The core is drawn (layout/saptrel_core.py), clean in Magic and KLayout DRC (density and antenna rules not run),
 matched by netgen LVS, and its capacitance-only extraction is what the benches of signoff/saptrel.toml simulate. The
@@ -82,6 +86,11 @@ Runs outside CI add the following records, each with the run that made it.
 | block decks at the corners and four crossings (`make blocks`) | 8.0 kHz inside the trim range at every case | schematic, doc/notes/corner-crossings.md |
 | fc against code, 27 C and 1.8 V | span 2.06 to 2.07 at every process | schematic, doc/notes/core-fc-against-code.md |
 | output-noise contributors at ss_cold | no device above 2.6 % | extracted core, doc/notes/noise-contributors.md |
+| trim coverage, all 32 codes at each corner (`make model-trim`) | 8.0 kHz inside the range at every corner, nearest codes 15, 27 and 6 | model, doc/model/trim_coverage.csv |
+| THD over modulation at 1 kHz (`make model-thd`) | at most 0.09 % at full scale, 0.99 to 1.21 % at 90 %, clip flag from 100 % | model (transconductor curve only), doc/model/thd_modulation.csv |
+| THD over frequency, 50 and 90 % (`make model-thd`) | falls with frequency, no clip flag up to 8 kHz | model, doc/model/thd_frequency.csv |
+| output noise density at the trimmed codes (`make noise-spectrum`) | 299 to 359 uV rms from 100 Hz to 10 kHz | extracted core, doc/noise.png |
+| supply power at tt, code 31 (`make power31`) | 23.17 uW, above the 20 uW of the reset code's row | extracted core |
 
 ## 2 Use
 
@@ -107,6 +116,15 @@ The other targets run outside CI.
 | `make headroom` | the saturation margin of every MOSFET at ss_cold, into doc/headroom.rst |
 | `make gain300` | the gain bench at tt with 300 mismatch samples |
 | `make response` | doc/response.png (needs matplotlib) |
+| `make noise-spectrum` | doc/noise.png, the output noise density with the extracted core at the corners |
+| `make model-trim` | the model's fc at all 32 codes at each corner, into doc/model/trim_coverage.csv and .png |
+| `make model-thd` | the model's THD over modulation (10 to 100 %) and frequency (100 Hz to 8 kHz), into doc/model/ |
+| `make power31` | the power bench at tt with every trim pin high |
+
+The model sweeps compile model/saptrel.va with OpenVAF, take the model's parameters from the block benches of the
+bench model at tt, ss_cold and ff_hot (with the core's extraction from `signoff extract`), and write a CSV and a PNG
+each. Every CSV names its command and commit in its first line, and the THD tables carry a column for the THD limit
+and one for the time at which the model's clip flag first rose.
 
 The production trim runs alone as `python3 -m saptrel.trim` (typical models, 27 C, 1.8 V). It prints each code it
 tries with its two gains and the plot they came from, then the trimmed code.
@@ -117,10 +135,12 @@ tries with its two gains and the plot they came from, then the trimmed code.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `saptrel.spice` with estimated wire loads |
 | layout/ | the gdstk script that draws the core |
-| saptrel/ | the trim procedure, the tone measurement and the whole-macro benches |
+| saptrel/ | the trim procedure, the tone measurement, the whole-macro benches and the model's parameter benches |
+| model/ | the Verilog-A model, saptrel.va |
 | benches/ | plain ngspice decks of the sign-off, and block decks under benches/blocks/ |
-| scripts/ | block decks at the crossings, headroom table, response plot, layout picture, gm/ID sweep |
+| scripts/ | block decks at the crossings, headroom table, response and noise plots, model sweeps, layout picture, gm/ID sweep |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the core's derivation (core.rst), the headroom table (headroom.rst), the design review table and the plots |
+| doc/ | the datasheet (datasheet.rst), the core's derivation (core.rst), the headroom table (headroom.rst), the design review table and the plots |
+| doc/model/ | the model sweeps' CSV files and plots, and the model's parameters at the corners |
 | doc/notes/ | one note a design failure or record, with its cause and fix |
 | tests/ | pytest cases; inputs the tests write go in tests/cases/, planted faults in tests/faults/ |
