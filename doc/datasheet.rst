@@ -232,7 +232,8 @@ for ngspice. Its ports are those of the macro plus clip, in the order vdd vss vi
 vout clip. It holds the two state equations with Cx in the first and Co in the second, the transconductor's transfer
 curve and pole at the input, and the output amplifier's Rf and Cf at the output. The trim pins select Io from the
 DAC's measured bit weights. The model is continuous in time, and clip goes to 1 V while Ix or Iin - Iout + Ix is at
-or below zero, where the transistors clip and the equations do not.
+or below zero, where the transistors clip and the equations do not. In ngspice the library is loaded by ``pre_osdi``
+in a .control section of the deck, and the instance name starts with N. The parameters' defaults are those of tt.
 
 Its parameters are taken at each corner by the bench model from block simulations at that corner's temperature and
 supply. They are listed below.

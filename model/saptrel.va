@@ -14,40 +14,42 @@ electrical vdd, vss, vin, vcm, trim4, trim3, trim2, trim1, trim0, vout, clip;
 // microamperes, so that the simulator's tolerances suit them.
 electrical iin, ix, iout, vt;
 
+// The defaults are the typical corner's, from its extracted core.
+
 // trim DAC: Io at code 0 and the step of each bit
-parameter real io_code0 = 202e-9 from (0:inf);
-parameter real io_bit0  = 6.8e-9 from [0:inf);
-parameter real io_bit1  = 13.6e-9 from [0:inf);
-parameter real io_bit2  = 27.2e-9 from [0:inf);
-parameter real io_bit3  = 54.4e-9 from [0:inf);
-parameter real io_bit4  = 109e-9 from [0:inf);
+parameter real io_code0 = 202.3e-9 from (0:inf);
+parameter real io_bit0  = 6.971e-9 from [0:inf);
+parameter real io_bit1  = 13.94e-9 from [0:inf);
+parameter real io_bit2  = 27.88e-9 from [0:inf);
+parameter real io_bit3  = 55.75e-9 from [0:inf);
+parameter real io_bit4  = 111.5e-9 from [0:inf);
 
 // loop devices: local slope nU_T at io_ref and its change per neper of Io
-parameter real nut      = 39.3e-3 from (0:inf);
-parameter real nut_log  = 0 from (-inf:inf);
-parameter real io_ref   = 314e-9 from (0:inf);
+parameter real nut      = 39.32e-3 from (0:inf);
+parameter real nut_log  = 1.10e-3 from (-inf:inf);
+parameter real io_ref   = 313.7e-9 from (0:inf);
 
 // capacitances of the two states at io_ref, MIM and everything at bias
 // included, and their change per neper of Io
-parameter real cx       = 80e-12 from (0:inf);
-parameter real cx_log   = 0 from (-inf:inf);
-parameter real co       = 80e-12 from (0:inf);
-parameter real co_log   = 0 from (-inf:inf);
+parameter real cx       = 105.1e-12 from (0:inf);
+parameter real cx_log   = 0.20e-12 from (-inf:inf);
+parameter real co       = 81.37e-12 from (0:inf);
+parameter real co_log   = 3.88e-12 from (-inf:inf);
 
 // transconductor: DC part over Io, slope at vcm, curvature, and its pole
 // at io_ref, which moves as a power of Io
-parameter real idc_io   = 1 from (0:inf);
-parameter real gm       = 667e-9 from (-inf:inf);
-parameter real curve2   = 0 from (-inf:inf);
-parameter real curve3   = 0 from (-inf:inf);
-parameter real curve4   = 0 from (-inf:inf);
-parameter real curve5   = 0 from (-inf:inf);
-parameter real f_gm     = 1e9 from (0:inf);
-parameter real f_gm_exp = 0 from (-inf:inf);
+parameter real idc_io   = 0.9957 from (0:inf);
+parameter real gm       = 686.9e-9 from (-inf:inf);
+parameter real curve2   = 0.01308 from (-inf:inf);
+parameter real curve3   = -0.01881 from (-inf:inf);
+parameter real curve4   = -0.04294 from (-inf:inf);
+parameter real curve5   = 0.05046 from (-inf:inf);
+parameter real f_gm     = 41.11e3 from (0:inf);
+parameter real f_gm_exp = 1.615 from (-inf:inf);
 
-// output amplifier: Rf and Cf, and the replica that removes Iin,dc
-parameter real rf       = 1.5e6 from (-inf:inf);
-parameter real cf       = 1.2e-12 from [0:inf);
+// output amplifier: Rf and Cf
+parameter real rf       = 1.499e6 from (-inf:inf);
+parameter real cf       = 1.148e-12 from [0:inf);
 
 // pin threshold width of the trim inputs
 parameter real v_edge   = 10e-3 from (0:inf);
