@@ -9,8 +9,8 @@ Saptrel datasheet
 Saptrel sets the anti-alias band of a voice front end. It is a current-mode dynamic translinear filter: a degenerated
 transconductor turns the input voltage into a class-A current, a core of weak-inversion nfet_01v8 loops with two
 80 pF MIM capacitors filters that current, and a transimpedance amplifier turns it back into a voltage for a 5 pF
-sampling load. A PTAT reference and a 5-bit DAC set the core's bias Io, so fc = Io / (2 pi sqrt2 C nU_T) depends on
-the product of res_high_po and cap_mim_m3_1 alone, and one trim at test removes its spread.
+sampling load. A PTAT reference and a 5-bit DAC set the core's bias Io, so fc = Io / (2 pi sqrt2 C nU_T) depends mainly
+on the product of res_high_po and cap_mim_m3_1, and one trim at test removes its spread.
 
 The blocks and the flow of signal and bias are shown below.
 
@@ -55,7 +55,7 @@ vout            output     vcm plus the filtered signal, 0 dB passband gain, int
 3 Operating conditions
 ----------------------
 
-Every figure of this datasheet holds under the conditions below.
+The figures of this datasheet are taken under the conditions below.
 
 =======================  =====================================================================================
 Condition                Value
@@ -116,10 +116,9 @@ ss_cold is not met either, for 18 of 121 device rows (section 13). The last row 
 
 The response of the whole schematic at the trimmed codes is plotted below from 100 Hz to 1 MHz, each corner at its
 own temperature and supply, against the ideal second-order Butterworth at the same fc (``make response``,
-schematic). After a notch near 25 kHz the
-response comes back up to -22.2 dB at 55 kHz at tt (-22.5 dB at ss_cold and ff_hot), through the output impedance of
-the core's follower, so the stopband above 32 kHz is a floor near -22 dB rather than a falling slope. The attenuation
-at 32 kHz meets its row at every corner.
+schematic). After a notch near 25 kHz the response comes back up to -22.2 dB at 55 kHz at tt (-22.5 dB at ss_cold
+and ff_hot), through the output impedance of the core's follower, so the stopband above 32 kHz is a floor near -22 dB
+rather than a falling slope. The attenuation at 32 kHz meets its row at every corner.
 
 .. image:: response.png
 
@@ -133,8 +132,8 @@ The sweeps over modulation and frequency run on the Verilog-A model (section 12,
 its own temperature and supply with the code nearest 8.0 kHz on the model. The model's distortion comes from the
 transconductor's transfer curve alone, since the ideal state equations are linear, so it reads far below the
 transistors (0.05 to 0.09 % at full scale against 0.65 to 0.81 %). The sweeps show where the input stage bends and
-where the class-A currents clip, not the THD of the part. The clip flag rises at 100 % modulation at every corner
-(at 1 kHz and at 0.71 fc), and not below it. The results are in doc/model/thd_modulation.csv and
+where the class-A currents clip, not the THD of the part. The clip flag rises at 100 % modulation at 1 kHz at every
+corner, and it stays low at 90 % from 100 Hz to 8 kHz, 0.71 fc included. The results are in doc/model/thd_modulation.csv and
 doc/model/thd_frequency.csv.
 
 .. image:: model/thd_modulation.png
@@ -253,8 +252,8 @@ Cx and Co include every capacitance that loads the states at bias. Each loop dev
 capacitance between gate and source, and the follower's compensation lowers Co, so at tt the states see 105 pF and
 81 pF against 80 pF of MIM (doc/notes/model-state-capacitance.md). Code 16 lies between the two codes the core is
 measured at, so the model predicts it. The bench model runs the model and the whole macro by .ac at codes 0, 16 and
-31 and prints the largest magnitude of the fc error, which is at most 1.73 % (section 4). The model reads about
-1.5 % low at every corner and code.
+31 and prints the largest magnitude of the fc error, which is at most 1.73 % (section 4). The model reads 0.7 to
+1.7 % low at every corner and code.
 
 The model does not hold the core's own distortion, the stopband floor above the notch (section 5), noise, supply
 current or start-up, and its parameters hold at the corner they were taken at. The values at tt, ss_cold and ff_hot
