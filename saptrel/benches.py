@@ -46,15 +46,6 @@ def ac_gains(session, frequencies, record=None, code=None, volts=None):
     return gains
 
 
-def cutoff_khz(session):
-    _, plot = session.command("ac dec 100 100 40k")
-    session.command("let gain_db = vdb(vout) - vdb(vin)")
-    output, _ = session.command("meas ac g0 find gain_db at=100")
-    reference = need(values(output), "g0")[0]
-    output, _ = session.command(f"meas ac fc when gain_db={reference - 3.0103:.6f}")
-    return need(values(output), "fc")[0] / 1e3
-
-
 def open_session(name, stimulus="dc 0.9 ac 1"):
     header, netlist, folder, temp, vdd = environment()
     path = circuit.deck(folder / f"{name}.sp", header, [netlist, circuit.ROOT / "spice/saptrel.spice"], stimulus=stimulus)
@@ -86,9 +77,9 @@ def bench_trim(out):
         session.command(f"option temp={temp:g}")
         circuit.set_supply(session, vdd)
         circuit.set_code(session, code, vdd)
-        fc = cutoff_khz(session)
+        fc = circuit.cutoff_khz(session)
         circuit.set_code(session, 16, vdd)
-        untrimmed = cutoff_khz(session)
+        untrimmed = circuit.cutoff_khz(session)
     out(code=code, fc_khz=fc, fc_untrimmed_khz=untrimmed)
 
 
@@ -96,9 +87,9 @@ def bench_drift(out):
     session, folder, temp, vdd = open_session("drift")
     with session:
         code = trimmed(session)
-        reference = cutoff_khz(session)
+        reference = circuit.cutoff_khz(session)
         at_corner(session, temp, vdd, code)
-        moved = cutoff_khz(session)
+        moved = circuit.cutoff_khz(session)
     out(code=code, fc_drift_pct=abs(moved - reference) / reference * 100)
 
 

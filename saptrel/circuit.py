@@ -6,6 +6,8 @@
 import os
 from pathlib import Path
 
+from .ngspice import need, values
+
 ROOT = Path(__file__).resolve().parent.parent
 VCM = 0.9
 FULL_SCALE = 0.2
@@ -56,3 +58,13 @@ def decode(levels, volts):
             raise ValueError(f"trim pin at {level:.3f} V is neither low nor high")
         code = 2 * code + (level > volts / 2)
     return code
+
+
+def cutoff_khz(session):
+    """fc of vout over vin by .ac: the -3.01 dB point below the gain at 100 Hz."""
+    session.command("ac dec 100 100 40k")
+    session.command("let gain_db = vdb(vout) - vdb(vin)")
+    output, _ = session.command("meas ac g0 find gain_db at=100")
+    reference = need(values(output), "g0")[0]
+    output, _ = session.command(f"meas ac fc when gain_db={reference - 3.0103:.6f}")
+    return need(values(output), "fc")[0] / 1e3

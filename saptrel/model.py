@@ -265,12 +265,7 @@ def cutoffs(session, vdd, codes=CODES):
     found = {}
     for code in codes:
         circuit.set_code(session, code, vdd)
-        session.command("ac dec 100 100 40k")
-        session.command("let gain_db = vdb(vout) - vdb(vin)")
-        output, _ = session.command("meas ac g0 find gain_db at=100")
-        reference = need(values(output), "g0")[0]
-        output, _ = session.command(f"meas ac fc when gain_db={reference - 3.0103:.6f}")
-        found[code] = need(values(output), "fc")[0] / 1e3
+        found[code] = circuit.cutoff_khz(session)
     return found
 
 

@@ -68,6 +68,42 @@ def run(corner, deck, out):
     return figures
 
 
+# ==============================================================================
+# Helpers of the plotting scripts
+# ==============================================================================
+
+def extracted_core(out, name):
+    """The core's capacitance-only extraction, as the sign-off simulates it, written into out/extracted."""
+    netlist = out / "extracted/saptrel_core.spice"
+    netlist.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", "signoff/saptrel.toml", "saptrel_core", "-j", "1",
+                           "--out", str(out / "extract"), "--to", str(out / "extracted")],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode or not netlist.exists():
+        sys.exit(f"{name}: signoff extract failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    if not re.search(r"^\.subckt saptrel_core\b", netlist.read_text(), re.MULTILINE):
+        sys.exit(f"{name}: {netlist} holds no saptrel_core subcircuit")
+    return netlist
+
+
+def corner_arguments(parser, codes, out, png):
+    """The trim code at each corner, the run folder and the picture."""
+    parser.add_argument("--codes", type=int, nargs=3, default=codes, metavar=("TT", "SS_COLD", "FF_HOT"),
+                        help="trim code at each corner")
+    parser.add_argument("--out", type=Path, default=out)
+    parser.add_argument("--png", type=Path, default=png)
+
+
+def save_plot(figure, axes, path, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=8)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))

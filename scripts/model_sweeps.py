@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from blocks import CORNERS as ALL_CORNERS, SPICEINIT, header  # noqa: E402
+from blocks import CORNERS as ALL_CORNERS, SPICEINIT, extracted_core, header  # noqa: E402
 from saptrel import circuit, model, tones  # noqa: E402
 from saptrel.ngspice import Session, SimulationError  # noqa: E402
 
@@ -35,17 +35,6 @@ LIMIT_THD_PCT = 1.0
 # ==============================================================================
 # Set-up
 # ==============================================================================
-
-def extracted_core(out):
-    """The core's capacitance-only extraction, as the sign-off simulates it."""
-    done = subprocess.run(["signoff", "extract", "signoff/saptrel.toml", "saptrel_core", "-j", "1",
-                           "--out", str(out / "extract"), "--to", str(out / "extracted")],
-                          cwd=ROOT, capture_output=True, text=True)
-    netlist = out / "extracted/saptrel_core.spice"
-    if done.returncode or not netlist.exists():
-        sys.exit(f"model_sweeps: signoff extract failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return netlist
-
 
 def corner_parameters(corner, core, out):
     folder = out / corner
@@ -206,7 +195,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.doc.mkdir(parents=True, exist_ok=True)
 
-    core = extracted_core(args.out)
+    core = extracted_core(args.out, "model_sweeps")
     try:
         settings = {corner: corner_parameters(corner, core, args.out) for corner in CORNERS}
         rows = [(corner, *(parameters[name] for name in model.PARAMETERS)) for corner, (_, _, parameters) in settings.items()]

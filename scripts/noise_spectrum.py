@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from blocks import CORNERS as ALL_CORNERS, SPICEINIT, header  # noqa: E402
+from blocks import CORNERS as ALL_CORNERS, SPICEINIT, corner_arguments, extracted_core, header, save_plot  # noqa: E402
 from saptrel.circuit import FULL_SCALE  # noqa: E402
 from saptrel.ngspice import ERROR  # noqa: E402
 
@@ -40,24 +40,11 @@ SOLVER = re.compile(r"^Using (.*) as Direct Linear Solver", re.MULTILINE)
 # Set-up
 # ==============================================================================
 
-def extracted_core(out):
+def layout():
     if not GDS.exists():
         done = subprocess.run(["make", "layout"], cwd=ROOT, capture_output=True, text=True)
         if done.returncode or not GDS.exists():
             sys.exit(f"noise_spectrum: make layout failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-
-    # Extracted into the run folder, because other runs in the same tree rewrite build/extracted.
-    target = out / "extracted"
-    netlist = target / "saptrel_core.spice"
-    netlist.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", "signoff/saptrel.toml", "saptrel_core", "-j", "1",
-                           "--out", str(out / "extract"), "--to", str(target)],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode or not netlist.exists():
-        sys.exit(f"noise_spectrum: signoff extract failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    if not re.search(r"^\.subckt saptrel_core\b", netlist.read_text(), re.MULTILINE):
-        sys.exit(f"noise_spectrum: {netlist} holds no saptrel_core subcircuit")
-    return netlist
 
 
 # ==============================================================================
@@ -165,25 +152,18 @@ def plot(curves, path):
         axes.loglog(frequency, noise * 1e9, colour, lw=1.2,
                     label=f"{corner}, code {code}, {total * 1e6:.0f} uV rms")
     axes.set_xlim(*SPAN)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Output noise (nV/sqrt(Hz))")
-    axes.set_title("Output noise density, extracted core, make noise-spectrum", fontsize=9)
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    save_plot(figure, axes, path, "Frequency (Hz)", "Output noise (nV/sqrt(Hz))",
+              "Output noise density, extracted core, make noise-spectrum")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", type=int, nargs=3, default=CODES, metavar=("TT", "SS_COLD", "FF_HOT"),
-                        help="trim code at each corner")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/noise")
-    parser.add_argument("--png", type=Path, default=ROOT / "doc/noise.png")
+    corner_arguments(parser, CODES, ROOT / "build/noise", ROOT / "doc/noise.png")
     args = parser.parse_args(argv)
     args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
-    core = extracted_core(args.out)
+    layout()
+    core = extracted_core(args.out, "noise_spectrum")
 
     curves = {}
     disagree = []

@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from blocks import CORNERS as ALL_CORNERS, SPICEINIT, header  # noqa: E402
+from blocks import CORNERS as ALL_CORNERS, SPICEINIT, corner_arguments, header, save_plot  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STOPBAND = 32e3
@@ -110,21 +110,13 @@ def plot(curves, path):
     axes.axvline(STOPBAND, color="0.5", lw=0.6)
     axes.set_xlim(100, 1e6)
     axes.set_ylim(-100, 5)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("vout / vin relative to 100 Hz (dB)")
-    axes.set_title("Schematic response at the corners (dashed: ideal second-order Butterworth)", fontsize=8)
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    save_plot(figure, axes, path, "Frequency (Hz)", "vout / vin relative to 100 Hz (dB)",
+              "Schematic response at the corners (dashed: ideal second-order Butterworth)")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", type=int, nargs=3, default=CODES, metavar=("TT", "SS_COLD", "FF_HOT"),
-                        help="trim code at each corner")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/response")
-    parser.add_argument("--png", type=Path, default=ROOT / "doc/response.png")
+    corner_arguments(parser, CODES, ROOT / "build/response", ROOT / "doc/response.png")
     args = parser.parse_args(argv)
 
     curves = {}
