@@ -27,7 +27,7 @@ drives a 5 pF ADC sampling load. The cutoff is trimmed once in production.
 ## 1 Results
 
 The table below holds the figures of one whole `signoff run signoff/saptrel.toml`, made by `.ci/run` (`make check`) on
-a clean clone of commit 1aba4b8, which took 1318 s for pytest and both configurations on 8 cores. The core's figures
+a clean clone of commit b6e6087, which took 1191 s for pytest and both configurations on 8 cores. The core's figures
 come from its extracted layout (capacitance only) and the other blocks' from their schematics. Worst means the worst
 of tt, ss_cold and ff_hot, each trimmed at 27 C and 1.8 V of its process (codes 15, 26 and 5). The run ended SIGNOFF
 PASS for both saptrel.toml and saptrel_core.toml. The stretch rows are reported without a limit of their own, and the

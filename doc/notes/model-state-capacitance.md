@@ -25,5 +25,5 @@ driven by a unit AC current, and 1/H - 1 = 2 s tau_x + 2 s^2 tau_x tau_o is solv
 nU_T with nU_T from the loop device's slope at the same current, and code 16 lies between the two ends, so it is
 predicted. The transconductor's pole is taken at codes 0, 16 and 31 from its phase at 8 kHz. The bench model printed
 fc_error_pct of 1.50 % at tt, 1.73 % at ss_cold and 1.68 % at ff_hot (extracted core, each corner at its own
-temperature and supply, run on commit 1aba4b8 in CI). The model reads 0.7 to 1.7 % low at every corner and code, the part of the error
+temperature and supply, run on commit b6e6087 in CI). The model reads 0.7 to 1.7 % low at every corner and code, the part of the error
 that the blocks alone do not show.
